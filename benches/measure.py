@@ -1,0 +1,191 @@
+import math
+import re
+
+import numpy
+
+BOLTZMANN = 1.380649e-23
+STEP_DB = 3.0
+REFERENCE_KELVIN = 290.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames; a complex vector gives one complex column."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has rows of another width than its header")
+    try:
+        data = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index].lower()
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name, path=""):
+    """A column by its vector name; wrdata's 'all' drops v( ) from voltages and writes currents as NAME#branch."""
+    name = name.lower()
+    bare = re.fullmatch(r"v\((.+)\)", name)
+    current = re.fullmatch(r"i\((.+)\)", name)
+    for key in (name, bare and bare[1], current and f"{current[1]}#branch"):
+        if key and key in columns:
+            return columns[key]
+    raise MeasureError(f"{path or 'the table'} has no column {name}")
+
+
+# GAIN
+
+def half_gain_db(output, source):
+    """Transducer gain of one half, 20 log(2 Vout / Vs), with Vs the source EMF."""
+    if abs(source) == 0 or abs(output) == 0:
+        raise MeasureError("a gain needs a source and an output that are not zero")
+    return 20 * math.log10(2 * abs(output) / abs(source))
+
+
+def differential_gain_db(output_p, output_n, source_p, source_n):
+    """Transducer gain of the pair, 20 log(2 Vout,d / Vs,d), which equals one half's when the halves match."""
+    return half_gain_db(output_p - output_n, source_p - source_n)
+
+
+def step_errors(gains):
+    """Error of each code's gain relative to code 0 against its nominal 3 dB a code."""
+    if len(gains) < 2:
+        raise MeasureError("step errors need code 0 and at least one more code")
+    return [gain - gains[0] + STEP_DB * code for code, gain in enumerate(gains)][1:]
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not len(values):
+        raise MeasureError("no values to pick a worst from")
+    return max(values, key=abs)
+
+
+# NOISE
+
+def noise_figure_db(total, sources, kelvin):
+    """Noise figure with the source referred to 290 K.
+
+    total is the output noise density and sources the source resistors' own densities, in V/sqrt(Hz),
+    all simulated at the circuit temperature kelvin."""
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {kelvin} K is not physical")
+    source = sum(density ** 2 for density in sources)
+    if source <= 0:
+        raise MeasureError("the source resistors add no noise, so no noise figure can be taken")
+    excess = total ** 2 - source
+    if excess < -1e-9 * source:
+        raise MeasureError("the output noise is less than the sources' own")
+    return 10 * math.log10(1 + max(excess, 0.0) / (source * REFERENCE_KELVIN / kelvin))
+
+
+def resistor_density(ohms, kelvin):
+    return math.sqrt(4 * BOLTZMANN * kelvin * ohms)
+
+
+# TONES
+
+def tone(times, values, frequency, start, stop):
+    """Complex amplitude of one tone over whole periods between start and stop (cosine reference)."""
+    periods = math.floor((stop - start) * frequency + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"the window {start:g} to {stop:g} s holds no whole period")
+    if start < times[0] or start + periods / frequency > times[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    points = 64 * periods
+    grid = start + numpy.arange(points) * (periods / frequency / points)
+    sampled = numpy.interp(grid, times, values)
+    return 2 * numpy.mean(sampled * numpy.exp(-2j * math.pi * frequency * grid))
+
+
+def one_db_point(powers, gains):
+    """Input power where the gain has fallen 1 dB below its small-signal value (that of the lowest power)."""
+    if len(powers) != len(gains) or len(powers) < 3:
+        raise MeasureError("a compression sweep needs at least three levels")
+    order = numpy.argsort(powers)
+    powers, gains = numpy.asarray(powers, float)[order], numpy.asarray(gains, float)[order]
+    target = gains[0] - 1.0
+    for index in range(1, len(powers)):
+        if gains[index] <= target:
+            fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+            return powers[index - 1] + fraction * (powers[index] - powers[index - 1])
+    raise MeasureError(f"the gain never fell by 1 dB up to {powers[-1]:g} dBm")
+
+
+def available_dbm(emf_peak, ohms=50.0):
+    """Available power of a source of that peak EMF and resistance, in dBm."""
+    return 10 * math.log10(emf_peak ** 2 / (8 * ohms) / 1e-3)
+
+
+def settling_time(times, levels, final, tolerance, event):
+    """Time from the event until the level stays within the tolerance of its final value."""
+    times, levels = numpy.asarray(times, float), numpy.asarray(levels, float)
+    after = times >= event
+    if not after.any():
+        raise MeasureError("no sample after the event")
+    outside = after & (numpy.abs(levels - final) > tolerance)
+    if not outside.any():
+        return 0.0
+    last = numpy.nonzero(outside)[0][-1]
+    if last == len(times) - 1:
+        raise MeasureError("the level has not settled by the end of the run")
+    return times[last + 1] - event
+
+
+# STABILITY
+
+def mixed_mode(matrix):
+    """Differential and common-mode two-ports of a four-port whose ports are in+, in-, out+, out-."""
+    matrix = numpy.asarray(matrix, complex)
+    if matrix.shape[-2:] != (4, 4):
+        raise MeasureError("mixed-mode parameters need a four-port")
+    plus, minus = numpy.array([[1, -1, 0, 0], [0, 0, 1, -1]]) / math.sqrt(2), numpy.array([[1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+    return plus @ matrix @ plus.T, minus @ matrix @ minus.T
+
+
+def edwards_sinsky_mu(two_port):
+    """Edwards-Sinsky mu; above 1 means unconditionally stable."""
+    two_port = numpy.asarray(two_port, complex)
+    s11, s12, s21, s22 = two_port[..., 0, 0], two_port[..., 0, 1], two_port[..., 1, 0], two_port[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * numpy.conj(s11)) + abs(s12 * s21))
+
+
+# HEADROOM
+
+def peak_difference(columns, pairs, start=0.0):
+    """Largest v(a) - v(b) over the pairs, from start on, with the pair that reached it."""
+    times = column(columns, "time")
+    keep = times >= start
+    if not keep.any():
+        raise MeasureError(f"no sample after {start:g} s")
+    best = None
+    for high, low in pairs:
+        peak = numpy.max(column(columns, high)[keep] - column(columns, low)[keep])
+        if best is None or peak > best[0]:
+            best = (float(peak), (high, low))
+    if best is None:
+        raise MeasureError("no pairs to compare")
+    return best

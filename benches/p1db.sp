@@ -1,0 +1,36 @@
+VGA input 1 dB compression at codes 7 and 0, 1 GHz
+.include ../circuits/vga.spice
+.include harness.spice
+.include codes.spice
+.include hbt_nodes.spice
+.param code=7 ramp=1n powered=1 emf=0.01
+
+* SOURCES, 50 OHM A HALF IN ANTIPHASE
+vsp sp vss dc 0 sin(0 {emf} 1e9)
+vsn sn vss dc 0 sin(0 {-emf} 1e9)
+rsp sp inp 50
+rsn sn inn 50
+
+* LOADS BEHIND DC BLOCKS
+cblockp outp lp 100p
+cblockn outn ln 100p
+rloadp lp vss 50
+rloadn ln vss 50
+
+.save v(sp) v(sn) v(lp) v(ln)
+.control
+set wr_vecnames
+set wr_singlescale
+foreach code 7 0
+  alterparam code=$code
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dbm = -24 + 2 * $k - 20 * (7 - $code) / 7
+    let emf = sqrt(0.4 * 10^(dbm / 10))
+    alterparam emf=$&emf
+    reset
+    tran 10p 10n
+    wrdata p1db{$code}-{$k}.txt all
+  end
+end
+.endc
+.end

@@ -1,0 +1,177 @@
+"""Figures of the VGA's benches, from the files that each deck writes into its run folder."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hbts  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CODES = 8
+FREQUENCY = 1e9
+SOURCE_OHMS = 50.0
+SETTLED_DB = 0.1
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(path)
+
+
+def corner_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text) + 273.15
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is {text!r}, not a number") from None
+
+
+def phasors(path, names):
+    columns = measure.read_table(path)
+    return [measure.column(columns, name, path)[0] for name in names]
+
+
+# BENCHES
+
+def ac(arguments):
+    gains, halves = [], []
+    for code in range(CODES):
+        source_p, source_n, out_p, out_n = phasors(folder() / f"ac{code}.txt", ["v(sp)", "v(sn)", "v(lp)", "v(ln)"])
+        gains.append(measure.differential_gain_db(out_p, out_n, source_p, source_n))
+        halves.append((measure.half_gain_db(out_p, source_p), measure.half_gain_db(out_n, source_n)))
+    errors = measure.step_errors(gains)
+    emit("gain_db", gains[0])
+    for code, gain in enumerate(gains):
+        emit(f"gain{code}_db", gain)
+    emit("step_error_db", abs(measure.worst(errors)))
+    emit("step_error_signed_db", measure.worst(errors))
+    emit("imbalance_db", halves[0][0] - halves[0][1])
+
+
+def attenuator(arguments):
+    losses, reflections = [], []
+    for code in range(CODES):
+        source_p, source_n, in_p, in_n, out_p, out_n = phasors(
+            folder() / f"att{code}.txt", ["v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(atp)", "v(atn)"])
+        losses.append(-measure.differential_gain_db(out_p, out_n, source_p, source_n))
+        impedance = SOURCE_OHMS * (in_p - in_n) / ((source_p - source_n) - (in_p - in_n))
+        reflections.append(abs((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)))
+    errors = measure.step_errors([-loss for loss in losses])
+    emit("loss_db", losses[0])
+    for code, error in enumerate(errors, 1):
+        emit(f"error{code}_db", error)
+    emit("step_error_db", abs(measure.worst(errors)))
+    emit("s11_db", 20 * math.log10(max(reflections)))
+
+
+def noise(arguments):
+    columns = measure.read_table(folder() / "noise.txt")
+    total = measure.column(columns, "onoise_spectrum")[0]
+    sources = [measure.column(columns, f"onoise_{name}")[0] for name in arguments.sources]
+    emit("nf_db", measure.noise_figure_db(total, sources, corner_kelvin()))
+
+
+def p1db(arguments):
+    pairs, peaks = hbts.pairs(), []
+    for code in arguments.codes:
+        powers, gains, levels = [], [], []
+        for level in range(arguments.levels):
+            columns = measure.read_table(folder() / f"p1db{code}-{level}.txt")
+            times = measure.column(columns, "time")
+            start, stop = arguments.settle, times[-1]
+            emf = measure.tone(times, measure.column(columns, "v(sp)") - measure.column(columns, "v(sn)"), FREQUENCY, start, stop)
+            out = measure.tone(times, measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)"), FREQUENCY, start, stop)
+            powers.append(measure.available_dbm(abs(emf) / 2))
+            gains.append(measure.half_gain_db(out, emf))
+            levels.append(measure.peak_difference(columns, pairs)[0])
+        point = measure.one_db_point(powers, gains)
+        emit("p1db_dbm" if code == arguments.codes[0] else f"p1db{code}_dbm", point)
+        order = numpy.argsort(powers)
+        peaks.append(float(numpy.interp(point, numpy.asarray(powers)[order], numpy.asarray(levels)[order])))
+    emit("vce_peak_v", max(peaks))
+
+
+def dc(arguments):
+    columns = measure.read_table(folder() / "dc.txt")
+    times = measure.column(columns, "time")
+    start = times[-1] - arguments.window
+    keep = times >= start
+    supply = measure.column(columns, "v(vdd)")[keep] * -measure.column(columns, "i(vsupply)")[keep]
+    offset = (measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)"))[keep]
+    emit("power_mw", 1e3 * float(numpy.mean(supply)))
+    emit("offset_mv", 1e3 * float(numpy.mean(offset)))
+    emit("vce_max_v", measure.peak_difference(columns, hbts.pairs(), start)[0])
+
+
+def stability(arguments):
+    worst = math.inf
+    for code in arguments.codes:
+        columns = measure.read_table(folder() / f"sp{code}.txt")
+        matrix = numpy.stack([numpy.stack([measure.column(columns, f"s_{row}_{col}") for col in range(1, 5)], -1)
+                              for row in range(1, 5)], -2)
+        for two_port in measure.mixed_mode(matrix):
+            worst = min(worst, float(numpy.min(measure.edwards_sinsky_mu(two_port))))
+    emit("mu_min", worst)
+
+
+def function(arguments):
+    columns = measure.read_table(folder() / "function.txt")
+    times = measure.column(columns, "time")
+    emf = measure.column(columns, "v(sp)") - measure.column(columns, "v(sn)")
+    out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
+    period = 1 / FREQUENCY
+
+    def gain(start, stop):
+        return measure.half_gain_db(measure.tone(times, out, FREQUENCY, start, stop), measure.tone(times, emf, FREQUENCY, start, stop))
+
+    final = gain(arguments.measure, arguments.measure + arguments.window)
+    starts = numpy.arange(arguments.edge - 20 * period, arguments.measure, 4 * period)
+    levels = [gain(start, start + 4 * period) for start in starts]
+    emit("gain_db", final)
+    emit("gain7_db", gain(arguments.edge - arguments.window, arguments.edge))
+    emit("settling_ns", 1e9 * measure.settling_time(starts + 4 * period, levels, final, SETTLED_DB, arguments.edge))
+    emit("vce_peak_v", measure.peak_difference(columns, hbts.pairs())[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    benches = parser.add_subparsers(dest="bench", required=True)
+    benches.add_parser("ac")
+    benches.add_parser("attenuator")
+    benches.add_parser("noise").add_argument("--sources", nargs="+", default=["rsp", "rsn"])
+    option = benches.add_parser("p1db")
+    option.add_argument("--levels", type=int, required=True)
+    option.add_argument("--settle", type=float, required=True)
+    option.add_argument("--codes", nargs="+", type=int, default=[7, 0])
+    benches.add_parser("dc").add_argument("--window", type=float, default=50e-9)
+    benches.add_parser("stability").add_argument("--codes", nargs="+", type=int, default=[0, 7])
+    option = benches.add_parser("function")
+    for name in ("edge", "measure", "window"):
+        option.add_argument(f"--{name}", type=float, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        globals()[arguments.bench](arguments)
+    except (MeasureError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

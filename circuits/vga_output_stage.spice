@@ -1,0 +1,64 @@
+.subckt vga_output_stage s1p s1n outp outn vb2 vdd vss
+
+* INTERSTAGE COUPLING
+xcinp s1p couplep cap_cmim w=52u l=52u   ; 4 pF, 40 ohm at 1 GHz
+xcinn s1n couplen cap_cmim w=52u l=52u
+
+* BASE FEED
+* The feed drops the base current (18 mV at typical, 48 mV at slow_hot), so the mirror reference must repeat that drop.
+xrfeedp vb2 couplep vss rppd w=2u l=11.27u b=0   ; 1.5 kohm, input near 1.5 kohm with the stage
+xrfeedn vb2 couplen vss rppd w=2u l=11.27u b=0
+
+* BASE STOPPERS
+xrstopp couplep basep vss rppd w=10u l=3.58u b=0   ; 100 ohm, damps the input above 1 GHz
+xrstopn couplen basen vss rppd w=10u l=3.58u b=0
+
+* OUTPUT TRANSISTORS POSITIVE HALF
+xq1p outp basep emitterp vss npn13G2 Nx=4   ; ten separate instances average the mismatch draws
+xq2p outp basep emitterp vss npn13G2 Nx=4
+xq3p outp basep emitterp vss npn13G2 Nx=4
+xq4p outp basep emitterp vss npn13G2 Nx=4
+xq5p outp basep emitterp vss npn13G2 Nx=4
+xq6p outp basep emitterp vss npn13G2 Nx=4
+xq7p outp basep emitterp vss npn13G2 Nx=4
+xq8p outp basep emitterp vss npn13G2 Nx=4
+xq9p outp basep emitterp vss npn13G2 Nx=4
+xq10p outp basep emitterp vss npn13G2 Nx=4
+
+* OUTPUT TRANSISTORS NEGATIVE HALF
+xq1n outn basen emittern vss npn13G2 Nx=4
+xq2n outn basen emittern vss npn13G2 Nx=4
+xq3n outn basen emittern vss npn13G2 Nx=4
+xq4n outn basen emittern vss npn13G2 Nx=4
+xq5n outn basen emittern vss npn13G2 Nx=4
+xq6n outn basen emittern vss npn13G2 Nx=4
+xq7n outn basen emittern vss npn13G2 Nx=4
+xq8n outn basen emittern vss npn13G2 Nx=4
+xq9n outn basen emittern vss npn13G2 Nx=4
+xq10n outn basen emittern vss npn13G2 Nx=4
+
+* EMITTER DEGENERATION
+* The capacitor across the taps shorts the lower resistors for the differential signal only, so the common mode keeps the whole 22 ohm.
+xreap emitterp tapp vss rppd w=150u l=3.6u b=0    ; 6.7 ohm, sets the gain
+xrean emittern tapn vss rppd w=150u l=3.6u b=0
+xrebp tapp vss vss rppd w=150u l=8.56u b=0        ; 15.3 ohm, 200 mV of DC drop with the upper part
+xrebn tapn vss vss rppd w=150u l=8.56u b=0
+xcbypass1 tapp tapn cap_cmim w=75u l=75u          ; 17 pF in all, 4.7 ohm per half at 1 GHz
+xcbypass2 tapp tapn cap_cmim w=75u l=75u
+
+* BACK-TERMINATION AND RAIL
+xrtermp rail outp vss rppd w=60u l=11.27u b=0   ; 50 ohm, wide for 0.1% matching
+xrtermn rail outn vss rppd w=60u l=11.27u b=0
+xrrail vdd rail vss rppd w=40u l=8.04u b=0      ; 54 ohm, Vce 1.2 V at 2.7 V and 0.55 V at slow_cold
+xcrail1 rail vss cap_cmim w=75u l=75u           ; 17 pF in all
+xcrail2 rail vss cap_cmim w=75u l=75u
+
+* WIRE LOADS
+xwbasep basep vss cparasitic c=30f
+xwbasen basen vss cparasitic c=30f
+xwoutp outp vss cparasitic c=40f
+xwoutn outn vss cparasitic c=40f
+xwemitterp emitterp vss cparasitic c=30f
+xwemittern emittern vss cparasitic c=30f
+
+.ends vga_output_stage

@@ -1,0 +1,207 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# TABLES
+
+def test_table_reads_complex_columns():
+    columns = measure.read_table(CASES / "table_complex.txt")
+    assert measure.column(columns, "v(outp)")[0] == 3 - 4j
+    assert measure.column(columns, "V(SP)")[0] == 1
+
+
+def test_table_aliases_of_wrdata_all():
+    columns = {"outp": numpy.array([1.0]), "vsupply#branch": numpy.array([-2.0])}
+    assert measure.column(columns, "v(outp)")[0] == 1
+    assert measure.column(columns, "i(vsupply)")[0] == -2
+
+
+@pytest.mark.parametrize("name", ["table_garbled.txt", "table_short_row.txt", "absent.txt"])
+def test_table_refuses_bad_input(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError):
+        measure.column(measure.read_table(CASES / "table_complex.txt"), "v(outn)")
+
+
+# GAIN AND STEPS
+
+def test_half_gain_is_against_the_emf():
+    assert measure.half_gain_db(0.5, 1.0) == pytest.approx(0.0)
+    assert measure.half_gain_db(1.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.half_gain_db(-3j, 1.0) == pytest.approx(20 * math.log10(6))
+
+
+def test_differential_gain_uses_both_halves():
+    assert measure.differential_gain_db(2.0, -2.0, 1.0, -1.0) == pytest.approx(20 * math.log10(4))
+    assert measure.differential_gain_db(2.0, 0.0, 1.0, -1.0) == pytest.approx(20 * math.log10(2))
+
+
+def test_zero_gain_fails():
+    with pytest.raises(MeasureError):
+        measure.half_gain_db(0.0, 1.0)
+
+
+def test_step_errors_against_three_db_a_code():
+    errors = measure.step_errors([20.0, 17.1, 13.8, 11.0])
+    assert errors == pytest.approx([0.1, -0.2, 0.0])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.25, -0.2]) == 0.25
+    assert measure.worst([-0.2, 0.25]) == 0.25
+    assert measure.worst([0.1, -0.3]) == -0.3
+    assert measure.worst([-0.3, 0.1]) == -0.3
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# NOISE
+
+def test_noise_figure_at_290_kelvin():
+    source = measure.resistor_density(50, 290)
+    assert measure.noise_figure_db(source * math.sqrt(2), [source], 290) == pytest.approx(10 * math.log10(2))
+    assert measure.noise_figure_db(source, [source], 290) == pytest.approx(0.0)
+
+
+def test_noise_figure_refers_a_hot_source_to_290_kelvin():
+    source = measure.resistor_density(50, 358.15)
+    figure = measure.noise_figure_db(source * math.sqrt(2), [source], 358.15)
+    assert figure == pytest.approx(10 * math.log10(1 + 358.15 / 290))
+
+
+def test_noise_figure_sums_both_sources():
+    half = measure.resistor_density(50, 290)
+    assert measure.noise_figure_db(2 * half, [half, half], 290) == pytest.approx(10 * math.log10(2))
+
+
+@pytest.mark.parametrize("total, sources, kelvin", [(1e-9, [2e-9], 290), (1e-9, [0.0], 290), (1e-9, [1e-9], 0)])
+def test_noise_figure_refuses_impossible_input(total, sources, kelvin):
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(total, sources, kelvin)
+
+
+# TONES AND COMPRESSION
+
+def test_tone_amplitude_and_phase_from_uneven_steps():
+    times = numpy.sort(numpy.concatenate([numpy.linspace(0, 20e-9, 3001), numpy.random.default_rng(1).uniform(0, 20e-9, 500)]))
+    wave = 0.3 * numpy.sin(2 * math.pi * 1e9 * times) + 0.7
+    amplitude = measure.tone(times, wave, 1e9, 2e-9, 18e-9)
+    assert abs(amplitude) == pytest.approx(0.3, rel=1e-3)
+    assert amplitude.imag == pytest.approx(-0.3, rel=1e-3)
+
+
+def test_tone_window_outside_fails():
+    times = numpy.linspace(0, 5e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.tone(times, times, 1e9, 2e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.tone(times, times, 1e9, 2e-9, 2.5e-9)
+
+
+def test_available_power_of_a_50_ohm_source():
+    assert measure.available_dbm(1.0) == pytest.approx(10 * math.log10(2.5))
+    assert measure.available_dbm(2.0) == pytest.approx(10 * math.log10(10))
+
+
+def test_one_db_point_of_a_soft_limiter():
+    powers = numpy.arange(-40.0, 0.0, 0.25)
+    gains = 20 - 10 * numpy.log10(1 + 10 ** ((powers + 10) / 10))
+    point = measure.one_db_point(list(powers), list(gains))
+    small = gains[0]
+    exact = -10 + 10 * math.log10(10 ** ((20 - small + 1) / 10) - 1)
+    assert point == pytest.approx(exact, abs=0.02)
+    assert measure.one_db_point(list(powers[::-1]), list(gains[::-1])) == pytest.approx(point)
+
+
+def test_one_db_point_needs_compression():
+    with pytest.raises(MeasureError):
+        measure.one_db_point([-30, -20, -10], [20, 19.9, 19.5])
+
+
+# SETTLING
+
+def test_settling_of_an_exponential():
+    times = numpy.linspace(0, 2e-6, 20001)
+    levels = 10 + 2 * numpy.exp(-numpy.clip(times - 0.5e-6, 0, None) / 100e-9)
+    levels[times < 0.5e-6] = 7
+    elapsed = measure.settling_time(times, levels, 10, 0.1, 0.5e-6)
+    assert elapsed == pytest.approx(100e-9 * math.log(2 / 0.1), rel=1e-3)
+
+
+def test_settling_from_below_counts_too():
+    times = numpy.linspace(0, 1e-6, 1001)
+    levels = numpy.where(times < 0.4e-6, 5.0, 10.0)
+    assert measure.settling_time(times, levels, 10, 0.1, 0.2e-6) == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_unsettled_run_fails():
+    times = numpy.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, times * 1e6, 0.0, 0.1, 0.0)
+
+
+# STABILITY
+
+def four_port(forward, across, reflection=0.0):
+    matrix = numpy.zeros((4, 4), complex)
+    for port in range(4):
+        matrix[port, port] = reflection
+    for source, target, value in ((0, 2, forward), (1, 3, forward), (0, 3, across), (1, 2, across)):
+        matrix[target, source] = matrix[source, target] = value
+    return matrix
+
+
+def test_mixed_mode_separates_the_modes():
+    differential, common = measure.mixed_mode(four_port(0.5, 0.2))
+    assert differential[1, 0] == pytest.approx(0.3)
+    assert common[1, 0] == pytest.approx(0.7)
+    assert differential[0, 0] == pytest.approx(0)
+
+
+def test_mu_of_a_matched_attenuator():
+    differential, common = measure.mixed_mode(four_port(0.5, 0.0))
+    assert measure.edwards_sinsky_mu(differential) == pytest.approx(4.0)
+    assert measure.edwards_sinsky_mu(numpy.array([[0.0, 0.25], [0.25, 0.0]])) == pytest.approx(16.0)
+
+
+def test_mu_below_one_for_a_reflecting_port():
+    assert measure.edwards_sinsky_mu(numpy.array([[1.2, 0.1], [2.0, 0.0]])) < 0
+    assert measure.edwards_sinsky_mu(numpy.array([[0.0, 0.1], [2.0, 0.9]])) < 1
+
+
+def test_mixed_mode_needs_four_ports():
+    with pytest.raises(MeasureError):
+        measure.mixed_mode(numpy.zeros((2, 2)))
+
+
+# HEADROOM
+
+def test_peak_difference_in_both_orders():
+    columns = {"time": numpy.array([0.0, 1.0, 2.0]), "a": numpy.array([1.0, 1.6, 1.2]), "b": numpy.array([0.0, 0.0, 0.0]),
+               "c": numpy.array([1.4, 1.3, 1.45]), "d": numpy.array([0.0, 0.1, 0.0])}
+    assert measure.peak_difference(columns, [("v(a)", "v(b)"), ("v(c)", "v(d)")]) == (pytest.approx(1.6), ("v(a)", "v(b)"))
+    assert measure.peak_difference(columns, [("v(c)", "v(d)"), ("v(a)", "v(b)")]) == (pytest.approx(1.6), ("v(a)", "v(b)"))
+    assert measure.peak_difference(columns, [("v(a)", "v(b)"), ("v(c)", "v(d)")], start=2.0)[1] == ("v(c)", "v(d)")
+    assert measure.peak_difference(columns, [("v(b)", "v(a)")])[0] == pytest.approx(-1.0)
+
+
+def test_peak_difference_needs_its_nets():
+    columns = {"time": numpy.array([0.0, 1.0]), "a": numpy.array([1.0, 1.0])}
+    with pytest.raises(MeasureError):
+        measure.peak_difference(columns, [("v(a)", "v(e)")])
+    with pytest.raises(MeasureError):
+        measure.peak_difference(columns, [])

@@ -1,0 +1,161 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import post  # noqa: E402
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def complex_row(values):
+    row = [1e9]
+    for value in values:
+        row += [value.real, value.imag]
+    return row
+
+
+def ac_folder(folder, gains, imbalance=0.0):
+    names = ["frequency"] + [name for node in ("v(sp)", "v(sn)", "v(lp)", "v(ln)") for name in (node, node)]
+    for code, gain in enumerate(gains):
+        half = 10 ** (gain / 20) / 2
+        write(folder / f"ac{code}.txt", names,
+              [complex_row([1, -1, -half * 10 ** (imbalance / 40), half * 10 ** (-imbalance / 40)])])
+
+
+def figures(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if " = " in line}
+
+
+def test_ac_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ac_folder(tmp_path, [20 - 3 * code + (0.2 if code == 5 else 0) for code in range(8)], imbalance=0.3)
+    assert post.main(["ac"]) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(20, abs=0.01)
+    assert found["step_error_db"] == pytest.approx(0.2, abs=1e-3)
+    assert found["imbalance_db"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_ac_negative_step_error_is_its_size(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ac_folder(tmp_path, [20 - 3 * code - (0.25 if code == 7 else 0) + (0.1 if code == 2 else 0) for code in range(8)], imbalance=-0.2)
+    assert post.main(["ac"]) == 0
+    found = figures(capsys)
+    assert found["step_error_db"] == pytest.approx(0.25, abs=1e-3)
+    assert found["step_error_signed_db"] == pytest.approx(-0.25, abs=1e-3)
+    assert found["imbalance_db"] == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_ac_missing_code_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ac_folder(tmp_path, [20 - 3 * code for code in range(7)])
+    assert post.main(["ac"]) == 1
+
+
+def test_noise_figure_from_the_sources(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    source = 1e-9
+    write(tmp_path / "noise.txt", ["frequency", "onoise_spectrum", "onoise_rsp", "onoise_rsn"], [[1e9, 2 * source, source, source]])
+    assert post.main(["noise"]) == 0
+    assert figures(capsys)["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+def test_noise_without_temperature_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    write(tmp_path / "noise.txt", ["frequency", "onoise_spectrum", "onoise_rsp", "onoise_rsn"], [[1e9, 2e-9, 1e-9, 1e-9]])
+    assert post.main(["noise"]) == 1
+
+
+def test_stability_of_a_matched_attenuator(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names, row = ["frequency"], [1e9]
+    for target in range(1, 5):
+        for source in range(1, 5):
+            value = 0.5 if {target, source} in ({1, 3}, {2, 4}) else 0.0
+            names += [f"s_{target}_{source}"] * 2
+            row += [value, 0.0]
+    for code in (0, 7):
+        write(tmp_path / f"sp{code}.txt", names, [row, [2e9] + row[1:]])
+    assert post.main(["stability"]) == 0
+    assert figures(capsys)["mu_min"] == pytest.approx(4.0)
+
+
+def test_function_gain_and_settling(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    times = numpy.arange(0, 1.6e-6, 10e-12)
+    edge = 0.6e-6
+    gain = numpy.where(times < edge, 10 ** ((20 - 21) / 20), 10 ** (20 / 20) * (1 - 0.5 * numpy.exp(-numpy.clip(times - edge, 0, None) / 50e-9)))
+    emf = 0.01 * numpy.sin(2 * math.pi * 1e9 * times)
+    out = gain * emf / 2
+    rows = numpy.stack([times, emf / 2, -emf / 2, out / 2, -out / 2, 1.2 + 0 * times, 0.2 + 0 * times], 1)
+    write(tmp_path / "function.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)"], rows)
+    assert post.main(["function", "--edge", "0.6e-6", "--measure", "1.4e-6", "--window", "100e-9"]) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(20, abs=0.01)
+    assert found["gain7_db"] == pytest.approx(-1, abs=0.01)
+    assert found["settling_ns"] == pytest.approx(50 * math.log(0.5 / (1 - 10 ** (-0.1 / 20))), abs=5)
+    assert found["vce_peak_v"] == pytest.approx(1.0)
+
+
+def test_attenuator_loss_steps_and_reflection(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = ["frequency"] + [name for node in ("v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(atp)", "v(atn)") for name in (node, node)]
+    into = 55 / 105
+    for code in range(8):
+        out = 0.5 * 10 ** (-(1.2 + 3 * code + (0.15 if code == 3 else 0)) / 20)
+        write(tmp_path / f"att{code}.txt", names, [complex_row([1, -1, into, -into, out, -out])])
+    assert post.main(["attenuator"]) == 0
+    found = figures(capsys)
+    assert found["loss_db"] == pytest.approx(1.2, abs=1e-3)
+    assert found["error3_db"] == pytest.approx(-0.15, abs=1e-3)
+    assert found["step_error_db"] == pytest.approx(0.15, abs=1e-3)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(5 / 105), abs=1e-3)
+
+
+def test_p1db_of_a_soft_limiter(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    times = numpy.arange(0, 12e-9, 5e-12)
+    for code, knee in ((7, 1.0), (0, 0.1)):
+        for level in range(19):
+            dbm = -30 + 2 * level - 20 * (7 - code) / 7
+            emf = math.sqrt(0.4 * 10 ** (dbm / 10))
+            drive = 5 * emf * numpy.sin(2 * math.pi * 1e9 * times)
+            out = knee * numpy.tanh(drive / knee)
+            swing = 1.0 + abs(out).max() * (0.2 if code == 7 else 6)
+            rows = numpy.stack([times, emf * numpy.sin(2 * math.pi * 1e9 * times), -emf * numpy.sin(2 * math.pi * 1e9 * times),
+                                out / 2, -out / 2, swing + 0 * times, 0 * times], 1)
+            write(tmp_path / f"p1db{code}-{level}.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)"], rows)
+    assert post.main(["p1db", "--levels", "19", "--settle", "2e-9"]) == 0
+    found = figures(capsys)
+    expected7 = 10 * math.log10((tanh_one_db_drive() * 1.0 / 5) ** 2 / 0.4)
+    assert found["p1db_dbm"] == pytest.approx(expected7, abs=0.3)
+    assert found["p1db0_dbm"] == pytest.approx(expected7 - 20, abs=0.3)
+    assert found["vce_peak_v"] == pytest.approx(1.0 + 6 * 0.1 * math.tanh(tanh_one_db_drive()), abs=0.03)
+
+
+def tanh_one_db_drive():
+    """Peak drive, in units of the knee, at which the fundamental of tanh falls 1 dB below linear (by bisection)."""
+    phase = numpy.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    low, high = 0.1, 3.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        fundamental = 2 * numpy.mean(numpy.tanh(middle * numpy.sin(phase)) * numpy.sin(phase))
+        low, high = (middle, high) if fundamental / middle > 10 ** (-1 / 20) else (low, middle)
+    return low
+
+
+def test_p1db_missing_level_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    assert post.main(["p1db", "--levels", "19", "--settle", "2e-9"]) == 1
