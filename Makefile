@@ -7,9 +7,9 @@ CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 .PHONY: check test signoff typical attenuator-corners hbt-nodes
 
 # Tests, then the whole sign-off of every configuration, then the open items
-check: test signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -22,7 +22,7 @@ foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
   ac lin 1 1e9 1e9
-  wrdata ac{$k}.txt v(sp) v(sn) v(lp) v(ln)
+  wrdata ac{$k}.txt v(sp) v(sn) v(inp) v(inn) v(lp) v(ln)
 end
 .endc
 .end

@@ -69,6 +69,15 @@ def differential_gain_db(output_p, output_n, source_p, source_n):
     return half_gain_db(output_p - output_n, source_p - source_n)
 
 
+def input_reflection(source_p, source_n, input_p, input_n, ohms):
+    """Magnitude of the differential input reflection, from the source EMFs and the input pins behind ohms a half."""
+    drop = (source_p - source_n) - (input_p - input_n)
+    if abs(drop) == 0:
+        raise MeasureError("no current flows into the input, so no reflection can be taken")
+    impedance = 2 * ohms * (input_p - input_n) / drop
+    return abs((impedance - 2 * ohms) / (impedance + 2 * ohms))
+
+
 def step_errors(gains):
     """Error of each code's gain relative to code 0 against its nominal 3 dB a code."""
     if len(gains) < 2:

@@ -25,6 +25,11 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def reflection_db(reflection):
+    """In dB, with an exact match shown as -120 dB."""
+    return 20 * math.log10(max(reflection, 1e-6))
+
+
 def folder():
     path = os.environ.get("SIGNOFF_DIR")
     if not path:
@@ -50,11 +55,13 @@ def phasors(path, names):
 # BENCHES
 
 def ac(arguments):
-    gains, halves = [], []
+    gains, halves, reflections = [], [], []
     for code in range(CODES):
-        source_p, source_n, out_p, out_n = phasors(folder() / f"ac{code}.txt", ["v(sp)", "v(sn)", "v(lp)", "v(ln)"])
+        source_p, source_n, in_p, in_n, out_p, out_n = phasors(
+            folder() / f"ac{code}.txt", ["v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(lp)", "v(ln)"])
         gains.append(measure.differential_gain_db(out_p, out_n, source_p, source_n))
         halves.append((measure.half_gain_db(out_p, source_p), measure.half_gain_db(out_n, source_n)))
+        reflections.append(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS))
     errors = measure.step_errors(gains)
     emit("gain_db", gains[0])
     for code, gain in enumerate(gains):
@@ -62,6 +69,7 @@ def ac(arguments):
     emit("step_error_db", abs(measure.worst(errors)))
     emit("step_error_signed_db", measure.worst(errors))
     emit("imbalance_db", halves[0][0] - halves[0][1])
+    emit("s11_db", reflection_db(max(reflections)))
 
 
 def attenuator(arguments):
@@ -70,14 +78,13 @@ def attenuator(arguments):
         source_p, source_n, in_p, in_n, out_p, out_n = phasors(
             folder() / f"att{code}.txt", ["v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(atp)", "v(atn)"])
         losses.append(-measure.differential_gain_db(out_p, out_n, source_p, source_n))
-        impedance = SOURCE_OHMS * (in_p - in_n) / ((source_p - source_n) - (in_p - in_n))
-        reflections.append(abs((impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)))
+        reflections.append(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS))
     errors = measure.step_errors([-loss for loss in losses])
     emit("loss_db", losses[0])
     for code, error in enumerate(errors, 1):
         emit(f"error{code}_db", error)
     emit("step_error_db", abs(measure.worst(errors)))
-    emit("s11_db", 20 * math.log10(max(reflections)))
+    emit("s11_db", reflection_db(max(reflections)))
 
 
 def noise(arguments):

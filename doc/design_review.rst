@@ -17,7 +17,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - ``attenuator`` bench at the five corners (``make attenuator-corners``); rows gain and noise_figure.
    * - Step error of code 7 between slow_hot and fast_cold once the switches load the ladder: 0.24 to 0.29 dB of spread against 0.20 dB.
      - serious
-     - Topology change: an arm switch in every series arm, midpoint shunt switches between the halves, MIMs across the series arms. The ladder was fitted at all five corners at once. The attenuator alone has a worst step error of 0.08 dB over the corners. With the input stage in place the worst is 0.21 dB at slow_hot, because the stage's input impedance moves over the corners.
+     - Topology change: an arm switch in every series arm, midpoint shunt switches between the halves, MIMs across the series arms. The ladder was fitted at all five corners at once against the input stage's own input impedance (see the note on the step error with the real termination). The whole IP's worst nominal step error is 0.03 to 0.08 dB over the corners.
      - ``attenuator`` bench at the five corners; row step_error (30 samples at every corner).
    * - Output offset with four instances a half and 100 mV of degeneration into the 50-ohm DC load: 17 to 20 mV at 3 sigma.
      - serious
@@ -29,7 +29,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - Row vce (every HBT, the bias block's included); row power.
    * - Code 7 to code 0 puts about 18 pC into the AC-coupled ladder, a 0.4 V step that decays through a 10 kohm hold over microseconds.
      - moderate
-     - 2 kohm holds. The gate charge is cancelled by a compensation line of opposite polarity, with MIMs into each section, which takes the common-mode step from 178 mV to 9 to 36 mV (block testbench during design).
+     - 2 kohm holds. The gate charge is cancelled by a compensation line of opposite polarity, with MIMs into each section, which takes the common-mode step from 178 mV to 6.6 to 16.9 mV (block testbench of the design work, not kept).
      - ``function`` bench: power-up, code 7, tone, code 0 and back, with the settling time printed.
    * - Noise figure at 85 C with the attenuator's loss at its full value.
      - minor

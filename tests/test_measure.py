@@ -55,6 +55,14 @@ def test_zero_gain_fails():
         measure.half_gain_db(0.0, 1.0)
 
 
+def test_input_reflection_of_known_loads():
+    assert measure.input_reflection(1, -1, 0.5, -0.5, 50) == pytest.approx(0.0, abs=1e-12)
+    assert measure.input_reflection(1, -1, 100 / 150, -100 / 150, 50) == pytest.approx(1 / 3)
+    assert measure.input_reflection(1, -1, 25 / 75, -25 / 75, 50) == pytest.approx(1 / 3)
+    with pytest.raises(MeasureError):
+        measure.input_reflection(1, -1, 1, -1, 50)
+
+
 def test_step_errors_against_three_db_a_code():
     errors = measure.step_errors([20.0, 17.1, 13.8, 11.0])
     assert errors == pytest.approx([0.1, -0.2, 0.0])

@@ -21,12 +21,13 @@ def complex_row(values):
     return row
 
 
-def ac_folder(folder, gains, imbalance=0.0):
-    names = ["frequency"] + [name for node in ("v(sp)", "v(sn)", "v(lp)", "v(ln)") for name in (node, node)]
+def ac_folder(folder, gains, imbalance=0.0, input_ohms=50.0):
+    names = ["frequency"] + [name for node in ("v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(lp)", "v(ln)") for name in (node, node)]
+    into = input_ohms / (input_ohms + 50)
     for code, gain in enumerate(gains):
         half = 10 ** (gain / 20) / 2
         write(folder / f"ac{code}.txt", names,
-              [complex_row([1, -1, -half * 10 ** (imbalance / 40), half * 10 ** (-imbalance / 40)])])
+              [complex_row([1, -1, into, -into, -half * 10 ** (imbalance / 40), half * 10 ** (-imbalance / 40)])])
 
 
 def figures(capsys):
@@ -35,9 +36,10 @@ def figures(capsys):
 
 def test_ac_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    ac_folder(tmp_path, [20 - 3 * code + (0.2 if code == 5 else 0) for code in range(8)], imbalance=0.3)
+    ac_folder(tmp_path, [20 - 3 * code + (0.2 if code == 5 else 0) for code in range(8)], imbalance=0.3, input_ohms=40)
     assert post.main(["ac"]) == 0
     found = figures(capsys)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(10 / 90), abs=1e-3)
     assert found["gain_db"] == pytest.approx(20, abs=0.01)
     assert found["step_error_db"] == pytest.approx(0.2, abs=1e-3)
     assert found["imbalance_db"] == pytest.approx(0.3, abs=1e-3)
