@@ -1,5 +1,3 @@
-"""Figures of the VGA's benches, from the files that each deck writes into its run folder."""
-
 import argparse
 import math
 import os
@@ -157,7 +155,7 @@ def function(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of a bench, from the files that its deck wrote in SIGNOFF_DIR.")
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("ac")
     benches.add_parser("attenuator")
