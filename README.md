@@ -10,7 +10,7 @@ This is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver in IHP 
  iref ──────────────────────────────── vga_bias ──────────────────┘
 ```
 
-The attenuator is terminated at both ends in its own design impedance, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order.
+The attenuator is terminated at both ends in about 50 ohm, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors, and its element values are fitted against that real termination at all five corners at once. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order.
 
 ## Results
 
