@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise p1db dc stability function
-CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: check test signoff typical attenuator-corners hbt-nodes
+.PHONY: check test layout signoff typical attenuator-corners compare-switch compare-attenuator hbt-nodes
 
 # Tests, then the whole sign-off of every configuration, then the open items
 check: test
@@ -14,16 +15,34 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# GDS of the drawn cells, from the layout script, and the attenuator's extraction with its fingers merged
+layout:
+	$(PYTHON_EXE) layout/vga_core.py
+	$(SIGNOFF) extract signoff/vga_attenuator.toml vga_attenuator
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/vga_attenuator.spice build/merged/vga_attenuator.spice
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# The whole IP at the typical corner, without mismatch samples
-typical:
-	@for bench in $(BENCHES); do echo "== $$bench"; $(SIGNOFF) sim signoff/vga.toml $$bench --corner typical --samples 0 || exit 1; done
+# The whole IP at the typical corner, without mismatch samples, every bench at once, then signoff's table
+typical: layout
+	@rm -rf build/typical
+	$(SIGNOFF) sim signoff/vga.toml $(BENCHES) --corner typical --samples 0 -j 6 --out build/typical
+	@cat build/typical/spec/table.md
 
 # The attenuator alone at the five corners
 attenuator-corners:
-	@for corner in $(CORNERS); do echo "== $$corner"; $(SIGNOFF) sim signoff/vga.toml attenuator --corner $$corner --samples 0 || exit 1; done
+	$(SIGNOFF) sim signoff/vga.toml attenuator --corner $(CORNERS) --samples 0 -j 5
+
+# One bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist at five corners
+compare-switch:
+	layout/compare_switch.sh
 
 hbt-nodes:
 	$(PYTHON) benches/hbts.py
+
+# The attenuator between its real ends, schematic against extracted, five corners
+compare-attenuator: layout
+	$(SIGNOFF) sim signoff/vga_attenuator.toml attenuator_loaded --corner $(CORNERS) --schematic -j 5 --out build/compare/schematic
+	$(SIGNOFF) sim signoff/vga_attenuator.toml attenuator_loaded --corner $(CORNERS) -j 5 --out build/compare/extracted

@@ -14,6 +14,11 @@ rloadp lp vss 50
 rloadn ln vss 50
 
 .save v(vdd) i(vsupply) v(outp) v(outn)
+
+* KLU factors the extracted attenuator's matrix several times faster. The noise bench keeps the
+* default solver, because KLU breaks .noise.
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

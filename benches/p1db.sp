@@ -18,6 +18,11 @@ rloadp lp vss 50
 rloadn ln vss 50
 
 .save v(sp) v(sn) v(lp) v(ln)
+
+* KLU factors the extracted attenuator's matrix several times faster. The noise bench keeps the
+* default solver, because KLU breaks .noise.
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

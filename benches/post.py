@@ -85,6 +85,13 @@ def attenuator(arguments):
     emit("s11_db", reflection_db(max(reflections)))
 
 
+def input_stage(arguments):
+    source_p, source_n, in_p, in_n, out_p, out_n = phasors(
+        folder() / "input_stage.txt", ["v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)", "v(s1n)"])
+    emit("gain_db", measure.differential_gain_db(out_p, out_n, source_p, source_n))
+    emit("s11_db", reflection_db(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS)))
+
+
 def noise(arguments):
     columns = measure.read_table(folder() / "noise.txt")
     total = measure.column(columns, "onoise_spectrum")[0]
@@ -159,6 +166,7 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("ac")
     benches.add_parser("attenuator")
+    benches.add_parser("input_stage")
     benches.add_parser("noise").add_argument("--sources", nargs="+", default=["rsp", "rsn"])
     option = benches.add_parser("p1db")
     option.add_argument("--levels", type=int, required=True)

@@ -10,8 +10,8 @@ xrfeedp vb2 couplep vss rppd w=2u l=11.27u b=0   ; 1.5 kohm, input near 1.5 kohm
 xrfeedn vb2 couplen vss rppd w=2u l=11.27u b=0
 
 * BASE STOPPERS
-xrstopp couplep basep vss rppd w=10u l=3.58u b=0   ; 100 ohm, damps the input above 1 GHz
-xrstopn couplen basen vss rppd w=10u l=3.58u b=0
+xrstopp couplep basep vss rppd w=10u l=1.655u b=0  ; 50 ohm, damps the input above 1 GHz, small for noise
+xrstopn couplen basen vss rppd w=10u l=1.655u b=0
 
 * OUTPUT TRANSISTORS POSITIVE HALF
 xq1p outp basep emitterp vss npn13G2 Nx=4   ; ten separate instances average the mismatch draws
@@ -49,7 +49,7 @@ xcbypass2 tapp tapn cap_cmim w=75u l=75u
 * BACK-TERMINATION AND RAIL
 xrtermp rail outp vss rppd w=60u l=11.27u b=0   ; 50 ohm, wide for 0.1% matching
 xrtermn rail outn vss rppd w=60u l=11.27u b=0
-xrrail vdd rail vss rppd w=40u l=8.04u b=0      ; 54 ohm, Vce 1.2 V at 2.7 V and 0.55 V at slow_cold
+xrrail vdd rail vss rppd w=40u l=8.04u b=0      ; 54 ohm, Vce 1.0 V at the fast corners and 0.74 V at slow_cold
 xcrail1 rail vss cap_cmim w=75u l=75u           ; 17 pF in all
 xcrail2 rail vss cap_cmim w=75u l=75u
 

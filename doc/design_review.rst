@@ -47,3 +47,57 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - serious
      - Gate charge cancelled as above. Holds at every section end, so the ladder never floats while the supply ramps (see the note on the floating ladder). The input stage's bias recovers within about 100 ns.
      - Project row vce_switching (``function`` bench, peak Vce of every HBT through the supply ramp and both code changes, every corner).
+
+Second round
+------------
+
+The landed schematic was run at its corners and at crossings of the specification's ranges, and the plan's section on layout and extraction was read against the kit and the tools. The cases below came out of that round. Figures name their runs; those marked schematic come from ``signoff sim`` on the schematic of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Each switch was one instance with ng up to 1400, whose per-instance bulk resistance of about 1 kohm hid its junction capacitance. Written as ``m`` copies of one finger, the landed attenuator lost 4.1 to 4.7 dB at code 0 and its steps were off by 0.6 to 1.5 dB.
+     - serious
+     - Every switch is ``m`` copies of its drawn 20 um finger with ``pre_layout=0``. Switch widths and ladder refitted at five corners against the input stage's impedance, and again with the extracted node capacitances (bypass switches of 540 to 580 um). One drawn switch compared in three descriptions (see the note on the switch description).
+     - ``make compare-switch``; rows gain, step_error and noise_figure on the extracted attenuator.
+   * - Magic's netlist of the landed attenuator with 2 um fingers had 8,728 devices and took 7 minutes for one .ac point.
+     - serious
+     - 20 um fingers. The re-sized attenuator has a few hundred extracted devices, and Magic's netlist is simulated as it is.
+     - Timed ``ac`` runs on the extracted cells; CI time.
+   * - Vce under signal was 1.493 V at fast_hot and 1.574 V at the crossing of fast passives against slow transistors at 2.7 V and 85 C.
+     - serious
+     - About half of the mirror's reference is fed from the supply through an rppd, so the collector drops follow the supply and the rppd corner (see the note on headroom). Peak Vce at compression is now 1.359 V at the locked corners and 1.396 V at the worst crossing (schematic).
+     - Project rows vce_signal and vce_switching at 1.45 V; ``signoff/vga_crossed.toml`` with both Vce rows at 1.45 V at twelve crossings.
+   * - The IP's input reflection was -9.2 dB at fast_cold and -11.2 dB at typical.
+     - moderate
+     - 34 pF input blocks, a 2 pF feedback block in the input stage, and the reflection of every code in the attenuator's first refit, which reached -10.6 dB on the schematic. Extracted, the drawn wiring and the wider switches that the noise figure needed leave -6.6 dB at slow_hot. The aim is missed and listed as open.
+     - ``ac`` bench (s11_db) at every corner; the note on the input reflection; ``signoff/pending``.
+   * - The compression bench measures 4 to 10 ns after the tone starts, before the coupling capacitors settle, which gives a P1dB 0.2 to 0.4 dB low.
+     - minor
+     - None: the short run is conservative.
+     - ``p1db`` bench.
+   * - Timing only the function bench hid the cost of the ``ac`` bench, which runs 155 times in a whole ``signoff run``.
+     - serious
+     - One ``ac`` run was timed on the extracted cells before the netlist was chosen.
+     - Timed runs; CI time.
+   * - A merged netlist is one more description of the switch, and one instance with a large ng would bring back the 1 kohm bulk resistance.
+     - serious
+     - ``layout/merge_fingers.py`` merges identical fingers into ``m`` copies of one finger and refuses a finger without areas. It agreed with Magic's netlist to every printed digit. The attenuator is small enough that signoff simulates Magic's netlist directly.
+     - ``tests/test_merge_fingers.py``; ``make compare-switch``.
+   * - The drawn source-drain coupling (0.16 to 1.1 pF) is shorted in the on state and moves codes 4 to 7 in the off state.
+     - serious
+     - Strips strapped on Metal1 only (64 fF per 1000 um of switch), that coupling carried in the attenuator's fit, and the off state compared.
+     - ``make compare-switch`` in both states; row step_error on the extracted attenuator.
+   * - A shared emitter rail along the input stage's 295 um row would add 0.4 to 1.7 ohm to its 3.35 ohm degeneration.
+     - moderate
+     - Each input-stage HBT has its own 33 ohm emitter resistor.
+     - Rows gain, noise_figure and power with the extracted input stage.
+   * - A 3 dB arm drawn 10% narrow moves the steps by only 0.10 dB, so the planned layout fault would not be caught.
+     - moderate
+     - The layout fault narrows the 12 dB arm and is aimed at the attenuator's own row.
+     - The ``[[fault]]`` entry of ``signoff/vga_attenuator.toml``.

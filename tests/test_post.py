@@ -161,3 +161,38 @@ def test_p1db_missing_level_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
     assert post.main(["p1db", "--levels", "19", "--settle", "2e-9"]) == 1
+
+
+def input_stage_file(folder, gain, input_ohms, columns=("v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)", "v(s1n)")):
+    into = input_ohms / (input_ohms + 50)
+    half = 10 ** (gain / 20) / 2
+    values = dict(zip(("v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)", "v(s1n)"), [1, -1, into, -into, -1.1 * half, 0.9 * half]))
+    names = ["frequency"] + [name for node in columns for name in (node, node)]
+    write(folder / "input_stage.txt", names, [complex_row([values[node] for node in columns])])
+
+
+def test_input_stage_gain_and_reflection(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    input_stage_file(tmp_path, 16.5, 40)
+    assert post.main(["input_stage"]) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(16.5, abs=0.01)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(10 / 90), abs=1e-3)
+
+
+def test_input_stage_reflection_above_50_ohm(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    input_stage_file(tmp_path, 16.5, 60)
+    assert post.main(["input_stage"]) == 0
+    assert figures(capsys)["s11_db"] == pytest.approx(20 * math.log10(10 / 110), abs=1e-3)
+
+
+def test_input_stage_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["input_stage"]) == 1
+
+
+def test_input_stage_missing_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    input_stage_file(tmp_path, 16.5, 50, columns=("v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)"))
+    assert post.main(["input_stage"]) == 1

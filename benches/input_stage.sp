@@ -1,0 +1,43 @@
+VGA input stage alone, gain and input reflection at 1 GHz
+.include ../circuits/vga_input_stage.spice
+.include ../circuits/vga_output_stage.spice
+.include ../circuits/vga_bias.spice
+
+* SUPPLY AND REFERENCE
+vground vss 0 0
+vsupply vdd 0 dc {vdd}
+iref vdd iref dc 1m
+
+* SOURCES, 50 OHM A HALF IN ANTIPHASE
+vsp sp vss dc 0 ac 1
+vsn sn vss dc 0 ac 1 180
+rsp sp atp 50
+rsn sn atn 50
+
+* STAGE WITH ITS NEXT STAGE AND ITS BIAS
+xinput atp atn s1p s1n vb1 vdd vss vga_input_stage
+xoutput s1p s1n outp outn vb2 vdd vss vga_output_stage
+xbias iref vb1 vb2 vdd vss vga_bias
+
+* WIRE LOADS BETWEEN BLOCKS, AS IN THE TOP LEVEL
+xwatp atp vss cparasitic c=25f
+xwatn atn vss cparasitic c=25f
+xws1p s1p vss cparasitic c=20f
+xws1n s1n vss cparasitic c=20f
+xwvb1 vb1 vss cparasitic c=40f
+xwvb2 vb2 vss cparasitic c=40f
+
+* OUTPUT LOADS BEHIND DC BLOCKS
+cblockp outp lp 1u
+cblockn outn ln 1u
+rloadp lp vss 50
+rloadn ln vss 50
+
+.save v(sp) v(sn) v(atp) v(atn) v(s1p) v(s1n)
+.control
+set num_threads=1
+set wr_vecnames
+ac lin 1 1e9 1e9
+wrdata input_stage.txt v(sp) v(sn) v(atp) v(atn) v(s1p) v(s1n)
+.endc
+.end
