@@ -67,11 +67,11 @@ The landed schematic was run at its corners and at crossings of the specificatio
      - ``make compare-switch``; rows gain, step_error and noise_figure on the extracted attenuator.
    * - Magic's netlist of the landed attenuator with 2 um fingers had 8,728 devices and took 7 minutes for one .ac point.
      - serious
-     - 20 um fingers. The re-sized attenuator has a few hundred extracted devices, and Magic's netlist is simulated as it is.
-     - Timed ``ac`` runs on the extracted cells; CI time.
+     - 20 um fingers, which give 257 extracted devices. ``make layout`` merges the identical fingers of each switch into ``m`` copies of one finger, and the transient benches use KLU. One ``p1db`` run went from 13 to about 3 minutes.
+     - Timed runs on the extracted cells; ``make check`` took 26 minutes on 8 cores.
    * - Vce under signal was 1.493 V at fast_hot and 1.574 V at the crossing of fast passives against slow transistors at 2.7 V and 85 C.
      - serious
-     - About half of the mirror's reference is fed from the supply through an rppd, so the collector drops follow the supply and the rppd corner (see the note on headroom). Peak Vce at compression is now 1.359 V at the locked corners and 1.396 V at the worst crossing (schematic).
+     - About half of the mirror's reference is fed from the supply through an rppd, so the collector drops follow the supply and the rppd corner (see the note on headroom). Peak Vce at compression is now 1.359 V at the locked corners and 1.395 V at the worst crossing, with the core extracted (``make check`` of 2026-12-20).
      - Project rows vce_signal and vce_switching at 1.45 V; ``signoff/vga_crossed.toml`` with both Vce rows at 1.45 V at twelve crossings.
    * - The IP's input reflection was -9.2 dB at fast_cold and -11.2 dB at typical.
      - moderate
@@ -83,11 +83,11 @@ The landed schematic was run at its corners and at crossings of the specificatio
      - ``p1db`` bench.
    * - Timing only the function bench hid the cost of the ``ac`` bench, which runs 155 times in a whole ``signoff run``.
      - serious
-     - One ``ac`` run was timed on the extracted cells before the netlist was chosen.
+     - One ``ac`` run of the whole IP was timed with the attenuator extracted (5.6 s against 2.6 s for the schematic), then the ``dc`` and ``p1db`` runs, whose matrix factoring was the cost.
      - Timed runs; CI time.
    * - A merged netlist is one more description of the switch, and one instance with a large ng would bring back the 1 kohm bulk resistance.
      - serious
-     - ``layout/merge_fingers.py`` merges identical fingers into ``m`` copies of one finger and refuses a finger without areas. It agreed with Magic's netlist to every printed digit. The attenuator is small enough that signoff simulates Magic's netlist directly.
+     - ``layout/merge_fingers.py`` merges identical fingers into ``m`` copies of one finger and refuses a finger without areas. It agreed with Magic's netlist to every printed digit. Every row simulates the merged netlist of the attenuator through signoff's ``extracted`` key, which checks it against the schematic and Magic's capacitance.
      - ``tests/test_merge_fingers.py``; ``make compare-switch``.
    * - The drawn source-drain coupling (0.16 to 1.1 pF) is shorted in the on state and moves codes 4 to 7 in the off state.
      - serious
@@ -99,5 +99,5 @@ The landed schematic was run at its corners and at crossings of the specificatio
      - Rows gain, noise_figure and power with the extracted input stage.
    * - A 3 dB arm drawn 10% narrow moves the steps by only 0.10 dB, so the planned layout fault would not be caught.
      - moderate
-     - The layout fault narrows the 12 dB arm and is aimed at the attenuator's own row.
+     - LVS compares rppd widths and lengths, so a narrowed arm is not an LVS-invisible fault. The layout fault draws the 12 dB series arm as two rppd of half length in series, which LVS merges back while the extraction keeps the extra heads (about 15 ohm). It is aimed at the attenuator's own row.
      - The ``[[fault]]`` entry of ``signoff/vga_attenuator.toml``.
