@@ -19,5 +19,7 @@ The base stoppers were larger than the output stage's stability needs in the who
 
 ## Fix
 
-- The base stoppers are 50 ohm, and the reference leg's replica of their drop was scaled with them (11.5 kohm). The noise figure at slow_hot fell by 0.25 dB, and the smallest mu of the `stability` bench moved from 1.544 to 1.530 (fast_cold).
+- The base stoppers are 50 ohm, and the reference leg's replica of their drop was scaled with them (11.5 kohm). The noise figure at slow_hot fell by 0.25 dB, and the smallest mu of the `stability` bench moved from 1.544 to 1.530 (fast_cold) (`signoff sim signoff/vga.toml noise stability` at the five corners, 2026-12-20, before the switches were widened).
 - The bypass switches were refitted with the loss weighted more heavily and the extracted node capacitances in the fit, which took them to 580, 540 and 560 um. The fit's code-0 loss at slow_hot fell by 0.27 dB, and the input reflection got worse (see the note on the input reflection).
+
+With both changes the noise figure at slow_hot is 5.45 dB, 0.45 dB under the limit (`make check` of 2026-12-20).
