@@ -2,10 +2,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise p1db dc stability function
+BENCHES := ac noise p1db dc stability function model
 CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: check test layout signoff typical attenuator-corners compare-switch compare-attenuator hbt-nodes
+.PHONY: check test layout signoff typical datasheet attenuator-corners compare-switch compare-attenuator hbt-nodes
 
 # Tests, then the whole sign-off of every configuration, then the open items
 check: test
@@ -30,6 +30,10 @@ typical: layout
 	@rm -rf build/typical
 	$(SIGNOFF) sim signoff/vga.toml $(BENCHES) --corner typical --samples 0 -j 6 --out build/typical
 	@cat build/typical/spec/table.md
+
+# The datasheet and its plots, from the runs that the last make check left in build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(RUN)"
 
 # The attenuator alone at the five corners
 attenuator-corners:

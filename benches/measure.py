@@ -143,6 +143,15 @@ def one_db_point(powers, gains):
     raise MeasureError(f"the gain never fell by 1 dB up to {powers[-1]:g} dBm")
 
 
+def level_and_gain(columns, frequency, settle, ohms=50.0):
+    """Available power of one half's source in dBm and the transducer gain in dB, from the source EMFs v(sp),
+    v(sn) and the load voltages v(lp), v(ln) of one level of a sweep."""
+    times = column(columns, "time")
+    emf = tone(times, column(columns, "v(sp)") - column(columns, "v(sn)"), frequency, settle, times[-1])
+    out = tone(times, column(columns, "v(lp)") - column(columns, "v(ln)"), frequency, settle, times[-1])
+    return available_dbm(abs(emf) / 2, ohms), half_gain_db(out, emf)
+
+
 def available_dbm(emf_peak, ohms=50.0):
     """Available power of a source of that peak EMF and resistance, in dBm."""
     return 10 * math.log10(emf_peak ** 2 / (8 * ohms) / 1e-3)
@@ -161,6 +170,48 @@ def settling_time(times, levels, final, tolerance, event):
     if last == len(times) - 1:
         raise MeasureError("the level has not settled by the end of the run")
     return times[last + 1] - event
+
+
+# BAND
+
+def band_edges(frequencies, gains_db, reference, drop_db=3.0):
+    """Frequencies below and above the reference where the gain has fallen drop_db under its value there,
+    interpolated on a log scale; None where it stays within drop_db to that end of the sweep."""
+    frequencies, gains_db = numpy.asarray(frequencies, float), numpy.asarray(gains_db, float)
+    if len(frequencies) < 2 or len(frequencies) != len(gains_db) or numpy.any(numpy.diff(frequencies) <= 0):
+        raise MeasureError("a band needs a rising sweep of at least two frequencies, with one gain each")
+    if not frequencies[0] <= reference <= frequencies[-1]:
+        raise MeasureError(f"the reference {reference:g} Hz lies outside the sweep")
+    logs = numpy.log10(frequencies)
+    target = numpy.interp(math.log10(reference), logs, gains_db) - drop_db
+    inside = numpy.nonzero(frequencies >= reference)[0][0]
+
+    def crossing(indices):
+        for before, after in zip(indices, indices[1:]):
+            if gains_db[after] <= target < gains_db[before]:
+                share = (gains_db[before] - target) / (gains_db[before] - gains_db[after])
+                return 10 ** (logs[before] + share * (logs[after] - logs[before]))
+        return None
+
+    return crossing(list(range(inside, -1, -1))), crossing(list(range(inside - 1 if inside else 0, len(frequencies))))
+
+
+# HEADROOM AGAINST LEVEL
+
+def largest_level_within(levels, peaks, limit):
+    """Largest level, interpolated, up to which the peak stays at or under the limit; None if it never passes it."""
+    levels, peaks = numpy.asarray(levels, float), numpy.asarray(peaks, float)
+    if len(levels) < 2 or len(levels) != len(peaks):
+        raise MeasureError("a level sweep needs at least two levels, with one peak each")
+    order = numpy.argsort(levels)
+    levels, peaks = levels[order], peaks[order]
+    if peaks[0] > limit:
+        raise MeasureError(f"the peak is over {limit:g} already at the lowest level")
+    for index in range(1, len(levels)):
+        if peaks[index] > limit:
+            share = (limit - peaks[index - 1]) / (peaks[index] - peaks[index - 1])
+            return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return None
 
 
 # STABILITY

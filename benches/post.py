@@ -105,12 +105,9 @@ def p1db(arguments):
         powers, gains, levels = [], [], []
         for level in range(arguments.levels):
             columns = measure.read_table(folder() / f"p1db{code}-{level}.txt")
-            times = measure.column(columns, "time")
-            start, stop = arguments.settle, times[-1]
-            emf = measure.tone(times, measure.column(columns, "v(sp)") - measure.column(columns, "v(sn)"), FREQUENCY, start, stop)
-            out = measure.tone(times, measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)"), FREQUENCY, start, stop)
-            powers.append(measure.available_dbm(abs(emf) / 2))
-            gains.append(measure.half_gain_db(out, emf))
+            power, gain = measure.level_and_gain(columns, FREQUENCY, arguments.settle)
+            powers.append(power)
+            gains.append(gain)
             levels.append(measure.peak_difference(columns, pairs)[0])
         point = measure.one_db_point(powers, gains)
         emit("p1db_dbm" if code == arguments.codes[0] else f"p1db{code}_dbm", point)

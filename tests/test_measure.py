@@ -213,3 +213,42 @@ def test_peak_difference_needs_its_nets():
         measure.peak_difference(columns, [("v(a)", "v(e)")])
     with pytest.raises(MeasureError):
         measure.peak_difference(columns, [])
+
+
+# BAND AND HEADROOM
+
+def test_band_edges_of_a_single_pole_pair():
+    frequencies = numpy.logspace(7, 10, 301)
+    def gain(frequency):
+        response = 1j * frequency / 1e8 / (1 + 1j * frequency / 1e8) / (1 + 1j * frequency / 5e9)
+        return 20 * numpy.log10(numpy.abs(response))
+
+    low, high = measure.band_edges(frequencies, gain(frequencies), 1e9)
+    assert low == pytest.approx(1e8, rel=0.1)
+    assert high == pytest.approx(5e9, rel=0.1)
+    assert gain(low) == pytest.approx(gain(1e9) - 3, abs=0.02)
+    assert gain(high) == pytest.approx(gain(1e9) - 3, abs=0.02)
+
+
+def test_band_edge_beyond_the_sweep_is_none():
+    frequencies = numpy.logspace(7, 10, 31)
+    gains = numpy.where(frequencies > 3e9, -10.0, 0.0)
+    assert measure.band_edges(frequencies, gains, 1e9)[0] is None
+    assert measure.band_edges(frequencies, gains[::-1], 1e9)[1] is None
+
+
+def test_band_needs_a_rising_sweep_around_its_reference():
+    with pytest.raises(MeasureError):
+        measure.band_edges([1e9, 1e8], [0, 0], 1e9)
+    with pytest.raises(MeasureError):
+        measure.band_edges([1e7, 1e8], [0, 0], 1e9)
+
+
+def test_largest_level_within_a_limit_in_both_orders():
+    assert measure.largest_level_within([-10, 0, 10], [1.2, 1.4, 1.6], 1.5) == pytest.approx(5)
+    assert measure.largest_level_within([10, 0, -10], [1.6, 1.4, 1.2], 1.5) == pytest.approx(5)
+    assert measure.largest_level_within([-10, 0, 10], [1.2, 1.3, 1.4], 1.5) is None
+    with pytest.raises(MeasureError):
+        measure.largest_level_within([-10, 0], [1.6, 1.7], 1.5)
+    with pytest.raises(MeasureError):
+        measure.largest_level_within([-10], [1.2], 1.5)

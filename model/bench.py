@@ -1,0 +1,117 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+from blocks import BlockError, MeasureError  # noqa: E402
+from measure import one_db_point  # noqa: E402
+from cascade import ModelError, db, dynamic_range_db, largest_difference, sensitivity_dbm, undb  # noqa: E402
+from vga import BLOCKS, Vga, three_sigma_mv  # noqa: E402
+
+COMPRESSION_CODES = (7, 0)
+OUTPUT_CEILING_DBM = 12.0
+STAGE_LEVELS = 16
+STAGE_STEP_DB = 2.0
+STAGE_SWEEP_DB = STAGE_STEP_DB * (STAGE_LEVELS - 1)
+ATTENUATOR_FROM_DBM = -20.0
+ATTENUATOR_ABOVE_DB = 10.0
+ATTENUATOR_EXPANSION_DB = 1.0
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def attenuator_gain_change_db(gains):
+    """Change of the attenuator's gain at the top of its sweep. A compression cascade has no term for a gain that
+    rises, so a rise of ATTENUATOR_EXPANSION_DB anywhere in the sweep fails."""
+    rise = max(gains) - gains[0]
+    if rise >= ATTENUATOR_EXPANSION_DB:
+        raise ModelError(f"the attenuator's gain rose by {rise:.2f} dB over its sweep, "
+                         "which a compression cascade cannot describe")
+    return gains[-1] - gains[0]
+
+
+def halves(impedances):
+    return [impedance / 2 for impedance in impedances]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cascade model of the VGA from block simulations at signoff's corner.")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch copies of the output stage for the offset")
+    arguments = parser.parse_args(argv)
+    try:
+        run = blocks.Run()
+
+        # BLOCK TWO-PORTS AND THE WHOLE IP
+        attenuator = blocks.two_port(run, "attenuator", codes=range(blocks.CODES))
+        input_stage = blocks.two_port(run, "input_stage")[0]
+        output_stage = blocks.two_port(run, "output_stage")[0]
+        model = Vga(attenuator, input_stage, output_stage)
+        transistors = blocks.whole_ip(run)
+
+        # GAIN AND AGREEMENT
+        gains = model.gains_db()
+        error, code = largest_difference(gains, transistors)
+        emit("gain_error_db", abs(error))
+        emit("gain_error_code", code)
+        for code, (gain, transistor) in enumerate(zip(gains, transistors)):
+            emit(f"gain{code}_db", gain)
+            emit(f"transistor_gain{code}_db", transistor)
+        errors = model.step_errors_db()
+        emit("step_error_db", abs(max(errors, key=abs)))
+
+        # NOISE AT CODE 0
+        sources, loads = halves(model.sources(0)), halves(model.loads(0))
+        factors = [blocks.noise_factor(run, block, source, load, code=0)
+                   for block, source, load in zip(BLOCKS, sources, loads)]
+        for block, factor in zip(BLOCKS, factors):
+            emit(f"nf_{block}_db", db(factor))
+        noise_figure = model.noise_figure_db(factors, 0)
+        emit("nf_db", noise_figure)
+
+        # COMPRESSION AT CODES 7 AND 0
+        points = {}
+        for code in COMPRESSION_CODES:
+            sources, loads = halves(model.sources(code)), halves(model.loads(code))
+            gains_ahead = [db(gain) for gain in model.available_gains(code)]
+            block_points = [None]
+            for index in (1, 2):
+                start = OUTPUT_CEILING_DBM - gains_ahead[index] - STAGE_SWEEP_DB
+                levels = [start + STAGE_STEP_DB * level for level in range(STAGE_LEVELS)]
+                point = one_db_point(*blocks.sweep(run, BLOCKS[index], sources[index], loads[index], code, levels))
+                emit(f"p1db{code}_{BLOCKS[index]}_dbm", point)
+                block_points.append(undb(point))
+
+            # The attenuator is swept to ATTENUATOR_ABOVE_DB over the stages' point. Where its gain has not
+            # fallen by 1 dB there, it is left out of the cascade as linear.
+            top = model.p1db_dbm(block_points[1:], code, first=1) + ATTENUATOR_ABOVE_DB
+            levels = [ATTENUATOR_FROM_DBM] + [top - ATTENUATOR_ABOVE_DB * share for share in (0.5, 0.25, 0)]
+            powers, gains = blocks.sweep(run, BLOCKS[0], sources[0], loads[0], code, levels)
+            emit(f"attenuator{code}_gain_change_db", attenuator_gain_change_db(gains))
+            if gains[0] - min(gains) >= 1.0:
+                block_points[0] = undb(one_db_point(powers, gains))
+                emit(f"p1db{code}_attenuator_dbm", db(block_points[0]))
+                points[code] = model.p1db_dbm(block_points, code)
+            else:
+                points[code] = model.p1db_dbm(block_points[1:], code, first=1)
+            emit(f"p1db{code}_dbm", points[code])
+
+        # OFFSET FROM THE OUTPUT STAGE
+        emit("offset_mv", three_sigma_mv(blocks.offset_samples(run, arguments.samples)))
+
+        # RECEIVER
+        emit("sensitivity_dbm", sensitivity_dbm(noise_figure))
+        emit("dynamic_range_db", dynamic_range_db(points[7], noise_figure))
+    except (BlockError, MeasureError, ModelError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

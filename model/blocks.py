@@ -1,0 +1,287 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQUENCY = 1e9
+OMEGA = 2 * math.pi * FREQUENCY
+PORT_OHMS = 50.0
+CODES = 8
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+class BlockError(Exception):
+    pass
+
+
+# RUN FOLDER AND NGSPICE
+
+class Run:
+    """The folder and the netlists that signoff gives a command bench."""
+
+    def __init__(self, environment=os.environ):
+        names = {}
+        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+            if not environment.get(key):
+                raise BlockError(f"{key} is not set; the model runs as signoff's command bench")
+            names[key] = environment[key]
+        self.folder = Path(names["SIGNOFF_DIR"])
+        self.header = Path(names["SIGNOFF_HEADER"])
+        self.netlist = Path(names["SIGNOFF_NETLIST"])
+        for path in (self.folder, self.header, self.netlist):
+            if not path.exists():
+                raise BlockError(f"{path} does not exist")
+        try:
+            self.kelvin = float(names["SIGNOFF_TEMP"]) + 273.15
+        except ValueError:
+            raise BlockError(f"SIGNOFF_TEMP is {names['SIGNOFF_TEMP']!r}, not a number") from None
+
+    def simulate(self, name, title, body, header=None):
+        """Write NAME.sp in the run folder, run ngspice on it there, and fail on any error."""
+        deck = self.folder / f"{name}.sp"
+        lines = [title, f".include {header or self.header}", f".include {self.netlist}", body, ".end", ""]
+        deck.write_text("\n".join(lines))
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise BlockError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+
+    def mismatch_header(self):
+        """The corner's header with the kit's mismatch sections, written beside it."""
+        text, changed = self.header.read_text(), 0
+        lines = []
+        for line in text.split("\n"):
+            parts = line.split()
+            if len(parts) == 3 and parts[0] == ".lib" and parts[1].endswith(MISMATCH_SECTIONS):
+                if not parts[2].endswith("_mismatch"):
+                    parts[2] += "_mismatch"
+                line, changed = " ".join(parts), changed + 1
+            lines.append(line)
+        if changed != len(MISMATCH_SECTIONS):
+            raise BlockError(f"{self.header} names {changed} of the {len(MISMATCH_SECTIONS)} libraries with mismatch sections")
+        path = self.folder / "mismatch_header.spice"
+        path.write_text("\n".join(lines))
+        return path
+
+
+def fixture(block):
+    """The block's fixture, its relative includes made absolute."""
+    path = FIXTURES / f"{block}.spice"
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match and not os.path.isabs(match[1]):
+            line = f".include {(path.parent / match[1]).resolve()}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def top_level():
+    """The IP's top subcircuit without its includes, since signoff's netlist holds the blocks."""
+    text = (ROOT / "circuits" / "vga.spice").read_text()
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+# SOURCES AND LOADS AT 1 GHZ
+
+def reactance(name, node_a, node_b, ohms):
+    """An inductor or a capacitor with that reactance at 1 GHz."""
+    if ohms >= 0:
+        return f"l{name} {node_a} {node_b} {max(ohms, 1e-6) / OMEGA:.6e}"
+    return f"c{name} {node_a} {node_b} {-1 / (OMEGA * ohms):.6e}"
+
+
+def source(half, drive):
+    """EMF in antiphase behind impedance half on each side, and a DC return for AC-coupled inputs."""
+    if half.real <= 0:
+        raise BlockError(f"a source impedance of {half:.4g} ohm has no resistance")
+    lines = []
+    for side, sign in (("p", ""), ("n", "-")):
+        if drive == "ac":
+            lines.append(f"vs{side} s{side} vss dc 0 ac 1 {'0' if side == 'p' else '180'}")
+        else:
+            lines.append(f"vs{side} s{side} vss dc 0 sin(0 {{{sign}emf}} {FREQUENCY:g})")
+        lines.append(f"rs{side} s{side} m{side} {half.real:.6g}")
+        lines.append(reactance(f"s{side}", f"m{side}", f"in{side}", half.imag))
+        lines.append(f"rdc{side} in{side} vss 1g noisy=0")
+    return "\n".join(lines)
+
+
+def load(half):
+    """The next stage's input impedance at 1 GHz on each side, behind a DC block, and silent."""
+    if half.real <= 0:
+        raise BlockError(f"a load impedance of {half:.4g} ohm has no resistance")
+    lines = []
+    for side in ("p", "n"):
+        lines.append(f"cblock{side} out{side} l{side} 1u")
+        lines.append(f"rl{side} l{side} j{side} {half.real:.6g} noisy=0")
+        lines.append(reactance(f"l{side}", f"j{side}", "vss", half.imag))
+        lines.append(f"rdcl{side} l{side} vss 1g noisy=0")
+    return "\n".join(lines)
+
+
+def terminated(block, parameters, source_half, load_half, drive):
+    """The block's fixture between its real source and load."""
+    return [f".param {parameters}", fixture(block), "* SOURCE AND LOAD", source(source_half, drive), load(load_half)]
+
+
+# TWO-PORTS
+
+def two_port(run, block, codes=(0,)):
+    """Differential S-parameters at 1 GHz, to 100 ohm, from a four-port .sp of the block."""
+    body = "\n".join([
+        f".param code={codes[0]} ramp=1u powered=0",
+        fixture(block),
+        "* PORTS, 50 OHM EACH, OUTPUTS BEHIND DC BLOCKS",
+        f"vport1 inp vss dc 0 ac 1 portnum 1 z0 {PORT_OHMS:g}",
+        f"vport2 inn vss dc 0 ac 1 portnum 2 z0 {PORT_OHMS:g}",
+        "cblockp outp portp 1u",
+        "cblockn outn portn 1u",
+        f"vport3 portp vss dc 0 ac 1 portnum 3 z0 {PORT_OHMS:g}",
+        f"vport4 portn vss dc 0 ac 1 portnum 4 z0 {PORT_OHMS:g}",
+        ".control",
+        "set wr_vecnames",
+        f"foreach k {' '.join(str(code) for code in codes)}",
+        "  alterparam code=$k",
+        "  reset",
+        f"  sp lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"  wrdata {block}_sp{{$k}}.txt all",
+        "end",
+        ".endc",
+    ])
+    run.simulate(f"{block}_sp", f"{block} differential two-port at 1 GHz", body)
+    return {code: read_two_port(run.folder / f"{block}_sp{code}.txt") for code in codes}
+
+
+def read_two_port(path):
+    columns = measure.read_table(path)
+    matrix = numpy.array([[measure.column(columns, f"s_{row}_{col}", path)[0] for col in range(1, 5)]
+                          for row in range(1, 5)])
+    differential, _ = measure.mixed_mode(matrix)
+    return differential
+
+
+# NOISE
+
+def noise_factor(run, block, source_half, load_half, code=0):
+    """Noise factor of the block at 1 GHz behind its real source impedance, source referred to 290 K."""
+    name = f"{block}_noise"
+    body = "\n".join(terminated(block, f"code={code} ramp=1u powered=0", source_half, load_half, "ac") + [
+        ".control",
+        "set wr_vecnames",
+        f"noise v(lp,ln) vsp lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+        "setplot noise1",
+        f"wrdata {name}.txt onoise_spectrum onoise_rsp onoise_rsn",
+        ".endc",
+    ])
+    run.simulate(name, f"{block} noise at 1 GHz", body)
+    return read_noise_factor(run.folder / f"{name}.txt", run.kelvin)
+
+
+def read_noise_factor(path, kelvin):
+    columns = measure.read_table(path)
+    total = measure.column(columns, "onoise_spectrum", path)[0]
+    sources = [measure.column(columns, f"onoise_{name}", path)[0] for name in ("rsp", "rsn")]
+    return 10 ** (measure.noise_figure_db(total, sources, kelvin) / 10)
+
+
+# COMPRESSION
+
+def sweep(run, block, source_half, load_half, code, levels_dbm, settle=4e-9):
+    """Transducer gain of the block at each available power of one half's source, in dBm, between its real
+    source and load."""
+    name = f"{block}_sweep{code}"
+    body = "\n".join(terminated(block, f"code={code} emf=0.01 ramp=1n powered=1", source_half, load_half, "sin") + [
+        ".save v(sp) v(sn) v(lp) v(ln)",
+        ".option klu",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"foreach dbm {' '.join(f'{level:g}' for level in levels_dbm)}",
+        f"  let emf = sqrt(8 * {source_half.real:.6g} * 1e-3 * 10^($dbm / 10))",
+        "  alterparam emf=$&emf",
+        "  reset",
+        "  tran 10p 10n",
+        f"  wrdata {name}_{{$dbm}}.txt v(sp) v(sn) v(lp) v(ln)",
+        "end",
+        ".endc",
+    ])
+    run.simulate(name, f"{block} at code {code} against input level, 1 GHz", body)
+    return read_sweep([run.folder / f"{name}_{level:g}.txt" for level in levels_dbm], source_half.real, settle)
+
+
+def read_sweep(paths, source_ohms, settle):
+    levels = [measure.level_and_gain(measure.read_table(path), FREQUENCY, settle, source_ohms) for path in paths]
+    return [power for power, _ in levels], [gain for _, gain in levels]
+
+
+# OFFSET
+
+def offset_samples(run, copies=30):
+    """Differential output DC of separate copies of the output stage, each with its own bias, under mismatch."""
+    header = run.mismatch_header()
+    lines = ["vground vss 0 0", "vsupply vdd 0 dc {vdd}"]
+    for copy in range(copies):
+        lines += [f"iref{copy} vdd iref{copy} dc 1m",
+                  f"xbias{copy} iref{copy} vb1_{copy} vb2_{copy} vdd vss vga_bias",
+                  f"xidle{copy} vss vss idlep{copy} idlen{copy} vb1_{copy} vdd vss vga_input_stage",
+                  f"xdut{copy} vss vss outp{copy} outn{copy} vb2_{copy} vdd vss vga_output_stage"]
+    outputs = " ".join(f"v(outp{copy},outn{copy})" for copy in range(copies))
+    body = "\n".join(lines + [".control", "op", f"print {outputs} > offset.txt", ".endc"])
+    run.simulate("offset", "output stage offset under mismatch", body, header=header)
+    return read_offsets(run.folder / "offset.txt", copies)
+
+
+def read_offsets(path, copies):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for match in re.finditer(r"v\(outp(\d+),outn\d+\)\s*=\s*(\S+)", text, re.IGNORECASE):
+        try:
+            values[int(match[1])] = float(match[2])
+        except ValueError:
+            raise BlockError(f"{path} holds {match[2]!r}, which is not a number") from None
+    if sorted(values) != list(range(copies)):
+        raise BlockError(f"{path} holds {len(values)} of the {copies} offsets")
+    return numpy.array([values[copy] for copy in range(copies)])
+
+
+# WHOLE IP
+
+def whole_ip(run):
+    """Gain of the whole IP at the eight codes, from the ac bench's own deck."""
+    text = (ROOT / "benches" / "ac.sp").read_text().split("\n")
+    body = []
+    for line in text[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match and match[1].endswith("circuits/vga.spice"):
+            body.append(top_level())
+        elif match:
+            body.append(f".include {(ROOT / 'benches' / match[1]).resolve()}")
+        else:
+            body.append(line)
+    run.simulate("ip_ac", text[0], "\n".join(body))
+    gains = []
+    for code in range(CODES):
+        path = run.folder / f"ac{code}.txt"
+        source_p, source_n, out_p, out_n = [measure.column(measure.read_table(path), name, path)[0]
+                                            for name in ("v(sp)", "v(sn)", "v(lp)", "v(ln)")]
+        gains.append(measure.differential_gain_db(out_p, out_n, source_p, source_n))
+    return gains

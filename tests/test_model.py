@@ -1,0 +1,322 @@
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import blocks  # noqa: E402
+import cascade  # noqa: E402
+from blocks import BlockError, MeasureError  # noqa: E402
+from cascade import ModelError  # noqa: E402
+from vga import Vga, three_sigma_mv  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def pad(loss_db):
+    """A matched attenuator."""
+    through = 10 ** (-loss_db / 20)
+    return numpy.array([[0, through], [through, 0]], complex)
+
+
+def amplifier(gain_db):
+    """A matched amplifier with no reverse transmission."""
+    return numpy.array([[0, 0], [10 ** (gain_db / 20), 0]], complex)
+
+
+def series(ohms):
+    return numpy.array([[1, ohms], [0, 1]], complex)
+
+
+# TWO-PORT ARITHMETIC
+
+def test_two_matched_attenuators_add_their_losses():
+    total = cascade.abcd_to_s(cascade.chain(cascade.s_to_abcd(pad(3), 50), cascade.s_to_abcd(pad(6), 50)), 50)
+    assert 20 * math.log10(abs(total[1, 0])) == pytest.approx(-9, abs=1e-9)
+    assert abs(total[0, 0]) == pytest.approx(0, abs=1e-12)
+    assert abs(total[1, 1]) == pytest.approx(0, abs=1e-12)
+
+
+def test_series_resistor_between_50_ohm_ends():
+    s = cascade.abcd_to_s(series(50), 50)
+    assert s[1, 0] == pytest.approx(2 / 3)
+    assert s[0, 0] == pytest.approx(1 / 3)
+    assert cascade.transducer_gain(series(50), complex(50), complex(50)) == pytest.approx(4 / 9)
+
+
+def test_chain_matrix_round_trip_keeps_a_one_way_network():
+    s = numpy.array([[0.2 + 0.1j, 0.05j], [3 - 1j, -0.3 + 0.2j]])
+    assert cascade.abcd_to_s(cascade.s_to_abcd(s, 100), 100) == pytest.approx(s)
+
+
+def test_chain_order_matters():
+    shunt = numpy.array([[1, 0], [1 / 25, 1]], complex)
+    ahead = cascade.output_impedance(cascade.chain(series(50), shunt), complex(50))
+    behind = cascade.output_impedance(cascade.chain(shunt, series(50)), complex(50))
+    assert ahead == pytest.approx(100 * 25 / 125)
+    assert behind == pytest.approx(50 + 50 * 25 / 75)
+
+
+def test_impedances_and_available_gain_of_a_series_resistor():
+    assert cascade.output_impedance(series(30), complex(50)) == pytest.approx(80)
+    assert cascade.input_impedance(series(30), complex(50)) == pytest.approx(80)
+    assert cascade.available_gain(series(50), complex(50)) == pytest.approx(0.5)
+    assert cascade.available_gain(series(50), complex(150)) == pytest.approx(0.75)
+
+
+def test_no_forward_transmission_has_no_chain_matrix():
+    with pytest.raises(ModelError):
+        cascade.s_to_abcd(numpy.zeros((2, 2)), 50)
+
+
+# NOISE, COMPRESSION AND THE RECEIVER
+
+def test_friis_textbook_cascade_in_both_orders():
+    quiet, loud = (10 ** 0.2, 100.0), (10.0, 10.0)
+    assert cascade.db(cascade.friis([quiet[0], loud[0]], [quiet[1], loud[1]])) == pytest.approx(2.2399, abs=1e-4)
+    assert cascade.db(cascade.friis([loud[0], quiet[0]], [loud[1], quiet[1]])) == pytest.approx(10.0254, abs=1e-4)
+
+
+def test_friis_of_two_matched_3_db_pads():
+    assert cascade.db(cascade.friis([2, 2], [0.5, 0.5])) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_cascaded_p1db_of_two_stages_in_both_orders():
+    assert cascade.db(cascade.cascaded_p1db([1.0, 0.1], [10.0, 1.0])) == pytest.approx(-20.043, abs=1e-3)
+    assert cascade.db(cascade.cascaded_p1db([0.1, 1.0], [1.0, 10.0])) == pytest.approx(-10.414, abs=1e-3)
+
+
+def test_cascade_formulas_need_one_gain_a_stage():
+    with pytest.raises(ModelError):
+        cascade.friis([2, 2], [0.5])
+    with pytest.raises(ModelError):
+        cascade.cascaded_p1db([1.0], [])
+    with pytest.raises(ModelError):
+        cascade.cascaded_p1db([0.0], [1.0])
+
+
+def test_sensitivity_and_dynamic_range_of_the_specification_example():
+    assert cascade.sensitivity_dbm(5.9) == pytest.approx(-98.1, abs=1e-9)
+    assert cascade.dynamic_range_db(-10, 5.9) == pytest.approx(88.1, abs=1e-9)
+    assert cascade.dynamic_range_db(-21.47, 5.9) == pytest.approx(76.63, abs=1e-9)
+
+
+def test_largest_difference_in_both_orders():
+    assert cascade.largest_difference([1.0, 2.0, 3.0], [1.2, 1.6, 3.0]) == (pytest.approx(0.4), 1)
+    assert cascade.largest_difference([3.0, 2.0, 1.0], [3.0, 1.6, 1.2]) == (pytest.approx(0.4), 1)
+    assert cascade.largest_difference([1.0, 2.0], [0.8, 2.3]) == (pytest.approx(-0.3), 1)
+    assert cascade.largest_difference([2.0, 1.0], [2.3, 0.8]) == (pytest.approx(-0.3), 0)
+    with pytest.raises(ModelError):
+        cascade.largest_difference([1.0, 2.0], [1.0])
+
+
+# THE VGA'S CASCADE
+
+def padded_vga():
+    return Vga({code: pad(3 * code) for code in range(8)}, amplifier(10), amplifier(12))
+
+
+def test_vga_gains_and_step_errors_of_matched_blocks():
+    model = padded_vga()
+    assert model.gains_db() == pytest.approx([22 - 3 * code for code in range(8)])
+    assert model.step_errors_db() == pytest.approx([0] * 7, abs=1e-9)
+    uneven = Vga({0: pad(0), 1: pad(3.2), 2: pad(5.9)}, amplifier(10), amplifier(12))
+    assert uneven.step_errors_db() == pytest.approx([-0.2, 0.1])
+
+
+def test_vga_interfaces_of_a_mismatched_stage():
+    model = Vga({0: cascade.abcd_to_s(series(100), 100)}, amplifier(10), pad(0))
+    assert model.sources(0) == pytest.approx([100, 200, 100])
+    assert model.loads(0) == pytest.approx([100, 100, 100])
+    assert model.available_gains(0) == pytest.approx([0.5, 10 * 8 / 9, 1])
+
+
+def test_vga_noise_and_compression_through_the_attenuator():
+    model = Vga({0: pad(3), 7: pad(21)}, amplifier(10), amplifier(10))
+    half = 10 ** -0.3
+    assert model.noise_figure_db([1 / half, 2, 2], 0) == pytest.approx(10 * math.log10(1 / half + 1 / half + 0.1 / half), abs=1e-6)
+    assert model.p1db_dbm([1.0, 10.0], 0, first=1) == pytest.approx(10 * math.log10(0.5 / half), abs=1e-6)
+    assert model.p1db_dbm([1.0, 10.0], 7, first=1) == pytest.approx(10 * math.log10(0.5 * 10 ** 2.1), abs=1e-6)
+    with pytest.raises(ModelError):
+        model.gain_db(3)
+
+
+def test_three_sigma_about_the_mean():
+    assert three_sigma_mv([-1e-3, 1e-3]) == pytest.approx(3 * math.sqrt(2), abs=1e-9)
+    assert three_sigma_mv([4e-3, 6e-3]) == pytest.approx(3 * math.sqrt(2), abs=1e-9)
+    with pytest.raises(ModelError):
+        three_sigma_mv([1e-3])
+
+
+def test_attenuator_gain_change_and_expansion():
+    assert bench.attenuator_gain_change_db([-1.0, -1.1, -1.3]) == pytest.approx(-0.3)
+    assert bench.attenuator_gain_change_db([-1.0, -0.8, -0.7]) == pytest.approx(0.3)
+    assert bench.attenuator_gain_change_db([-1.0, -0.2, -2.5]) == pytest.approx(-1.5)
+    with pytest.raises(ModelError):
+        bench.attenuator_gain_change_db([-1.0, 0.1, -0.5])
+    with pytest.raises(ModelError):
+        bench.attenuator_gain_change_db([-1.0, -0.5, 0.2])
+
+
+# BLOCK FILES
+
+def four_port_file(path, through):
+    names = ["frequency"] + [f"s_{row}_{col}" for row in range(1, 5) for col in range(1, 5) for _ in (0, 1)]
+    values = [1e9]
+    for row in range(1, 5):
+        for col in range(1, 5):
+            value = through if {row, col} in ({1, 3}, {2, 4}) else 0
+            values += [complex(value).real, complex(value).imag]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in values) + "\n")
+
+
+def test_differential_two_port_of_two_lines(tmp_path):
+    four_port_file(tmp_path / "lines.txt", 0.5 - 0.5j)
+    s = blocks.read_two_port(tmp_path / "lines.txt")
+    assert s[1, 0] == pytest.approx(0.5 - 0.5j)
+    assert s[0, 1] == pytest.approx(0.5 - 0.5j)
+    assert s[0, 0] == pytest.approx(0)
+
+
+def test_missing_or_garbled_block_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.read_two_port(tmp_path / "absent.txt")
+    with pytest.raises(MeasureError):
+        blocks.read_two_port(CASES / "table_garbled.txt")
+    with pytest.raises(MeasureError):
+        blocks.read_noise_factor(CASES / "table_short_row.txt", 300)
+    with pytest.raises(MeasureError):
+        blocks.read_sweep([tmp_path / "absent.txt"], 50, 4e-9)
+
+
+def test_noise_factor_of_a_known_excess(tmp_path):
+    kelvin = 290.0
+    source = blocks.measure.resistor_density(50, kelvin)
+    (tmp_path / "noise.txt").write_text(
+        "frequency onoise_spectrum onoise_rsp onoise_rsn\n"
+        f"1e9 {math.sqrt(4 * source ** 2):.9e} {source:.9e} {source:.9e}\n")
+    assert blocks.read_noise_factor(tmp_path / "noise.txt", kelvin) == pytest.approx(2, rel=1e-6)
+
+
+def test_sweep_of_a_tone_that_compresses(tmp_path):
+    times = numpy.arange(0, 10e-9, 5e-12)
+    paths = []
+    for level, squeeze in enumerate([1.0, 1.0, 0.95, 0.85]):
+        emf = 0.1 * 2 ** level
+        columns = {"v(sp)": emf * numpy.sin(2e9 * math.pi * times), "v(sn)": -emf * numpy.sin(2e9 * math.pi * times)}
+        columns["v(lp)"] = 2 * squeeze * columns["v(sp)"]
+        columns["v(ln)"] = 2 * squeeze * columns["v(sn)"]
+        path = tmp_path / f"sweep_{level}.txt"
+        path.write_text("time " + " ".join(columns) + "\n" + "\n".join(
+            " ".join(f"{value:.9e}" for value in row) for row in zip(times, *columns.values())) + "\n")
+        paths.append(path)
+    powers, gains = blocks.read_sweep(paths, 50, 4e-9)
+    assert powers[0] == pytest.approx(10 * math.log10(0.1 ** 2 / 400 / 1e-3), abs=1e-3)
+    assert powers[1] - powers[0] == pytest.approx(6.02, abs=1e-2)
+    assert gains[0] == pytest.approx(20 * math.log10(4), abs=1e-3)
+    assert gains[3] - gains[0] == pytest.approx(20 * math.log10(0.85), abs=1e-3)
+
+
+def test_offsets_need_every_copy(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("v(outp0,outn0) = 1.000000e-03\nv(outp1,outn1) = -2.500000e-03\n")
+    assert list(blocks.read_offsets(good, 2)) == pytest.approx([1e-3, -2.5e-3])
+    with pytest.raises(BlockError):
+        blocks.read_offsets(good, 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("v(outp0,outn0) = 1.0e-03\nv(outp1,outn1) = nonsense\n")
+    with pytest.raises(BlockError):
+        blocks.read_offsets(garbled, 2)
+    with pytest.raises(BlockError):
+        blocks.read_offsets(tmp_path / "absent.txt", 2)
+
+
+# DECK PIECES
+
+def test_reactances_at_1_ghz():
+    inductor = blocks.reactance("x", "a", "b", 50.0).split()
+    capacitor = blocks.reactance("x", "a", "b", -50.0).split()
+    assert inductor[0] == "lx" and float(inductor[3]) * blocks.OMEGA == pytest.approx(50, rel=1e-5)
+    assert capacitor[0] == "cx" and 1 / (float(capacitor[3]) * blocks.OMEGA) == pytest.approx(50, rel=1e-5)
+
+
+def test_sources_and_loads_need_resistance():
+    with pytest.raises(BlockError):
+        blocks.source(complex(0, 10), "ac")
+    with pytest.raises(BlockError):
+        blocks.load(complex(-5, 0))
+
+
+def test_mismatch_header_names_every_library(tmp_path):
+    libraries = ["cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ",
+                 "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt"]
+    (tmp_path / "header.spice").write_text("\n".join(f".lib /kit/{line}" for line in libraries) + "\n")
+    (tmp_path / "cells.spice").write_text("")
+    run = blocks.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_TEMP": "27"})
+    text = run.mismatch_header().read_text()
+    assert text.count("_mismatch") == 5 and "dio_tt_mismatch" not in text
+    (tmp_path / "header.spice").write_text("\n".join(f".lib /kit/{line}" for line in libraries[1:]) + "\n")
+    with pytest.raises(BlockError):
+        run.mismatch_header()
+
+
+# THE BENCH
+
+def signoff_folder(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_TEMP": "27"}
+
+
+def fake_ngspice(folder, script):
+    path = folder / "bin" / "ngspice"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path.parent) + os.pathsep + os.environ["PATH"]
+
+
+def test_bench_fails_outside_signoff(monkeypatch):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(key, raising=False)
+    assert bench.main([]) == 1
+
+
+def test_bench_fails_when_a_block_simulation_fails(tmp_path, monkeypatch):
+    for key, value in signoff_folder(tmp_path).items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 1\n"))
+    assert bench.main([]) == 1
+
+
+def test_bench_fails_when_ngspice_writes_nothing(tmp_path, monkeypatch):
+    for key, value in signoff_folder(tmp_path).items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n"))
+    assert bench.main([]) == 1
+
+
+def test_bench_fails_when_ngspice_reports_an_error(tmp_path, monkeypatch):
+    for key, value in signoff_folder(tmp_path).items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'Error: no such vector s_1_1'\nexit 0\n"))
+    assert bench.main([]) == 1
+
+
+def test_block_decks_read_the_corner_and_the_netlist(tmp_path, monkeypatch):
+    folder = signoff_folder(tmp_path)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n"))
+    run = blocks.Run(folder)
+    with pytest.raises(MeasureError):
+        blocks.two_port(run, "output_stage")
+    deck = (tmp_path / "output_stage_sp.sp").read_text().split("\n")
+    assert deck[1:3] == [f".include {folder['SIGNOFF_HEADER']}", f".include {folder['SIGNOFF_NETLIST']}"]
+    assert any(line.startswith("xdut ") and line.endswith("vga_output_stage") for line in deck)

@@ -12,11 +12,13 @@ This is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver in IHP 
 
 The attenuator is terminated at both ends in about 50 ohm, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors, and its element values are fitted against that real termination at all five corners at once. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order. Every switch is written as `m` copies of its drawn 20 um finger, which is what the extraction gives.
 
+A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB, and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
+
 The attenuator and the input stage are drawn by one klayout.db script, `layout/vga_core.py`, and every row of the specification simulates them extracted. The output stage and the mirror stay schematics with estimated wire loads. The supply-fed half of the mirror's reference makes the collector drops follow the supply and the rppd corner, which keeps every HBT at least 50 mV under the 1.5 V limit at the locked corners and at twelve crossings of the specification's ranges.
 
 ## Results
 
-The figures are from `make check` of 2026-12-20 (started 02:38 UTC), which ran `signoff run` on the four configurations in `signoff/`. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.
+The figures are from `make check` of 2026-12-20 (started 04:59 UTC), which ran `signoff run` on the four configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.
 
 | Quantity | Specification | Worst | Where |
 |---|---|---|---|
@@ -33,7 +35,9 @@ The figures are from `make check` of 2026-12-20 (started 02:38 UTC), which ran `
 | Highest HBT Vce through power-up and both code changes | 1.45 V max (project row) | 1.294 V | fast_cold |
 | Gain at code 0 from the whole-IP transient | 16.6 dB min | 18.83 dB (typical 20.67 dB) | slow_hot |
 | Stability, Edwards-Sinsky mu, 10 MHz to 30 GHz | 1.0 min | 1.530 | fast_cold |
-| Model against transistors | 0.3 dB max | not built yet (pending) | |
+| Model against transistors, largest gain difference at any code | 0.3 dB max | 2.0e-5 dB (model) | fast_cold |
+| Receiver sensitivity at the amplifier's input (project row) | -98.1 dBm max | -98.55 dBm (model) | slow_hot |
+| Receiver dynamic range, P1dB at code 7 less the sensitivity (project row) | 88.1 dB min | 97.6 dB (model), against 76.6 dB for the fixed amplifier | slow_cold |
 
 Other figures of the same run, which no row judges:
 
@@ -67,13 +71,12 @@ The pictures are made by `layout/plot.py` from the GDS that `make layout` builds
 | Fault | Patch | Caught by |
 |---|---|---|
 | A back-termination written 6 um wide for 60 um | `tests/faults/termination_width.patch` | row gain |
+| The output stage's base stoppers written 16.55 um long for 1.655 um, which moves the model's noise figure and sensitivity | `tests/faults/base_stopper_length.patch` | row noise_figure |
 | The 12 dB series arm drawn as two rppd of half length in series, which LVS merges back | `tests/faults/split_series_arm.patch` | row attenuator_step_error |
-
-Not built yet, and listed in `signoff/pending`: the Python cascade model with its agreement row, its planted fault and the receiver's sensitivity and dynamic range, and the datasheet.
 
 ## Running it
 
-The main job, the whole IP at the typical corner with signoff's table of the rows:
+The main job, the whole IP and the cascade model at the typical corner with signoff's table of the rows:
 
 ```
 make typical
@@ -94,6 +97,7 @@ Longer design targets, not run by CI:
 | `make attenuator-corners` | the attenuator alone between 50-ohm ends at the five corners |
 | `make compare-switch` | one drawn bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist, both states, five corners |
 | `make compare-attenuator` | the attenuator into the input stage, schematic against extracted, five corners |
+| `make datasheet RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff`, with RUN naming that run; it needs matplotlib, which CI does not install |
 
 ## Layout of the repository
 
@@ -101,7 +105,8 @@ Longer design targets, not run by CI:
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, `vga.spice`, the top, and `vga_bypass_switch.spice`, the switch of the comparison |
 | `layout/` | `vga_core.py`, the layout script, `merge_fingers.py`, which merges the extracted fingers, and `plot.py` |
+| `model/` | the cascade model: `cascade.py`, the two-port and cascade formulas, `vga.py`, the amplifier's cascade, `blocks.py`, the block simulations, `bench.py`, the command bench, and `fixtures/`, each block's surroundings |
 | `benches/` | plain ngspice decks, one a bench, `vga.common.toml` with the cells and benches that the configurations share, and `post.py` and `measure.py` for the figures that need arithmetic |
 | `signoff/` | `vga.toml` (every locked row), `vga_crossed.toml`, `vga_attenuator.toml`, `vga_input_stage.toml`, the locked `vga.limits.toml`, `compare/` for the switch comparison, and `pending` |
-| `tests/` | tests of the measurement code, the finger merge and the kit's rppd noise, and the planted faults in `faults/` |
-| `doc/` | design notes, the design review table and the notes on design failures |
+| `tests/` | tests of the measurement code, the model, the datasheet's arithmetic, the finger merge and the kit's rppd noise, and the planted faults in `faults/` |
+| `doc/` | the datasheet and its generator and template (`datasheet.md`, `datasheet.py`, `datasheet.in.md`), design notes, the design review table and the notes on design failures |

@@ -1,0 +1,124 @@
+# kerbel IF VGA, IHP SG13G2
+
+The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. @SUMMARY@. It adds 21 dB of input range to the fixed amplifier that it replaces.
+
+Every figure below comes from one run, @RUN@, unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
+
+| Source | Meaning |
+|---|---|
+| extracted | the drawn cell alone, extracted |
+| core extracted | the whole IP with the attenuator and the input stage extracted and the output stage and the mirror as schematics (signoff labels this mix "schematic") |
+| model | the Python cascade model, whose blocks are simulated the same way at the same corner |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `inp`, `inn` | input | signal input, one half each, 50 ohm, AC-coupled inside, DC at 0 V |
+| `outp`, `outn` | output | signal output, one half each, 50-ohm back-terminated collectors at about 1.1 V (typical), to be AC-coupled into the load |
+| `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 50 kohm to `vss` inside so that an open pin reads 0 |
+| `iref` | input | bias reference, 1 mA sunk from a current source at the supply |
+| `vdd` | supply | 2.3 to 2.7 V |
+| `vss` | ground | |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 2.3 to 2.7 V, 2.5 V typical |
+| Temperature | -40 to 85 C, 27 C typical |
+| Signal frequency of the rows | 1 GHz |
+| Source and load | 50 ohm on each half, the load behind a DC block |
+| Reference | 1 mA into `iref` |
+| Corners | typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss with rppd, MIM and HBT wcs, 2.3 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 85 C) |
+
+Gain against code, with the attenuation of the code pins adding up:
+
+| Code | `code2` `code1` `code0` | Nominal gain relative to code 0 |
+|---|---|---|
+| 0 | 0 0 0 | 0 dB |
+| 1 | 0 0 1 | -3 dB |
+| 2 | 0 1 0 | -6 dB |
+| 3 | 0 1 1 | -9 dB |
+| 4 | 1 0 0 | -12 dB |
+| 5 | 1 0 1 | -15 dB |
+| 6 | 1 1 0 | -18 dB |
+| 7 | 1 1 1 | -21 dB |
+
+## Performance
+
+Every row of the specification and the project's own rows, at the worst of the five corners. Rows with samples draw 30 fixed mismatch seeds, and their figure is the mean less or plus three standard deviations, whichever is nearer its limit.
+
+@ROWS@
+
+![Gain against code](img/gain_vs_code.png)
+
+![Step error against code](img/step_error.png)
+
+The step-error plot has no mismatch. The row above adds it.
+
+![Noise figure against corner](img/noise_figure.png)
+
+![Compression at codes 0 and 7](img/compression.png)
+
+## Receiver sensitivity and dynamic range
+
+The receiver's budget uses a 1 MHz noise bandwidth and 10 dB of required SNR, so the sensitivity at the amplifier's input is -174 dBm + 60 dB + NF + 10 dB. The dynamic range is the input P1dB at code 7 less that sensitivity. The fixed amplifier that the IP replaces gives 76.6 dB. Both figures are the cascade model's, and the transistors' own NF and P1dB are shown beside them.
+
+@RECEIVER@
+
+The model composes the attenuator at each code, the input stage and the output stage as differential two-ports at 1 GHz, each simulated with its bias at the run's corner. Gain is the chain-matrix cascade between 50-ohm ends. The noise figure is the Friis cascade of each block's noise factor, simulated behind the output impedance of what precedes it. Compression is the cascaded input P1dB of the two stages, each swept between its real source and load. The attenuator is swept too, from -20 dBm to 10 dB above the stages' point. Where its gain falls by 1 dB within that sweep, its point joins the cascade. Otherwise the cascade takes it as linear, and the table below gives its gain change at the top of the sweep. The offset is three standard deviations of 30 separate copies of the output stage, each with its own mirror, under the kit's mismatch models. The input stage's offset does not reach the output, because the output stage is AC-coupled.
+
+Model against transistors, beyond the gain that the agreement row holds:
+
+@AGREEMENT@
+
+The whole IP's output offset from the transistors is the `offset` row above (typical, 30 samples).
+
+## Input reflection
+
+Differential input reflection at 1 GHz, in dB, at each code. The plan aimed at -10 dB, which is missed. It stands in `signoff/pending`.
+
+@REFLECTION@
+
+## IF band
+
+The band edges where the differential gain falls 3 dB under its value at 1 GHz, from the `stability` bench's S-parameters (10 MHz to 30 GHz).
+
+@BAND@
+
+![Gain against frequency at codes 0 and 7](img/frequency.png)
+
+## Gain settling
+
+From the `function` bench: the whole IP powers up at code 7 with a -40 dBm tone, then the code steps to 0. The settling time runs from the code edge until the gain, measured over four periods at a time, stays within 0.1 dB of its final value.
+
+@SETTLING@
+
+## Headroom
+
+The largest input, as the available power of one half's source, at which every HBT stays at or under 1.5 V collector-emitter, from the `p1db` bench's level sweep. Where no HBT reaches 1.5 V within the sweep, the table gives the sweep's top. The smallest of these is the largest input that the IP takes, because beyond it an HBT passes the specification's 1.5 V.
+
+@HEADROOM@
+
+## Crossed corners
+
+`signoff/vga_crossed.toml` runs the short benches at twelve crossings of the specification's ranges: slow parts at the high supply, fast parts at the low supply, passives against transistors and the MOS switches skewed. Worst of the twelve:
+
+@CROSSED_ROWS@
+
+## Drawn cells
+
+Each drawn cell passes DRC with no errors and matches its schematic in LVS, and has its own row, simulated extracted:
+
+@CELL_ROWS@
+
+![vga_attenuator](img/vga_attenuator.png)
+
+![vga_input_stage](img/vga_input_stage.png)
+
+## Limits of this datasheet
+
+- Figures are from simulation only. Wire resistance is not extracted, and the output stage and the mirror are not drawn.
+- The HBTs' self-heating is on in every bench.
+- The mismatch rows draw 30 samples each, so a 3-sigma figure has a spread of its own of about 13%.
