@@ -88,7 +88,7 @@ The tests and the whole sign-off, as CI runs them:
 make check
 ```
 
-`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It took 26 minutes on 8 cores on 2026-12-20. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest) and checks that the rest is present. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It took 36 minutes on 8 cores on 2026-12-20, when the model's planted fault still reran the model bench at every corner. With that fault on the noise row, a clean clone ran `.ci/run` with an empty HOME in 28 minutes on 8 cores on the same day. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest) and checks that the rest is present. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
 
 Longer design targets, not run by CI:
 

@@ -48,4 +48,4 @@ The source and load impedances are realised with series capacitors where their r
 
 `tests/faults/base_stopper_length.patch` writes both base stoppers of the output stage 16.55 um long for 1.655 um, about 440 ohm for 50 ohm. In a trial of the patched copy, the `noise` bench gave 7.35 dB at slow_hot and 5.69 dB at typical, and the `ac` bench gave 15.8 dB of gain at slow_hot (`signoff sim signoff/vga.toml noise ac --corner slow_hot,typical`, 2026-12-20).
 
-The fault was first entered against the model's own row, `receiver_sensitivity`. In `make check` of 2026-12-20 (started 04:59 UTC) that row caught it: the model's sensitivity moved from -98.55 dBm to -96.65 dBm at slow_hot, outside the -98.1 dBm limit at two of the five corners. That fault run took 490 s of the check, because a fault reruns its row at every corner and the model bench takes about 3.5 minutes a corner. The entry now names the `noise_figure` row, which the same slip fails and which reruns in seconds.
+The fault was first entered against the model's own row, `receiver_sensitivity`. In `make check` of 2026-12-20 (started 04:59 UTC) that row caught it: the model's sensitivity moved from -98.55 dBm to -96.65 dBm at slow_hot, outside the -98.1 dBm limit at two of the five corners. That fault run took 490 s of the check, because a fault reruns its row at every corner and the model bench takes about 3.5 minutes a corner. The entry now names the `noise_figure` row, which the same slip fails and which reruns in seconds. In the clean-clone `.ci/run` of 2026-12-20 (started 05:42 UTC) that row caught it at 7.35 dB at slow_hot, outside the 5.9 dB limit at two of the five corners, and the fault runs took 41 s.
