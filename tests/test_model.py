@@ -290,24 +290,12 @@ def test_bench_fails_outside_signoff(monkeypatch):
     assert bench.main([]) == 1
 
 
-def test_bench_fails_when_a_block_simulation_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script", ["exit 1\n", "exit 0\n", "echo 'Error: no such vector s_1_1'\nexit 0\n"],
+                         ids=["ngspice fails", "ngspice writes nothing", "ngspice reports an error"])
+def test_bench_fails_when_a_block_simulation_does(tmp_path, monkeypatch, script):
     for key, value in signoff_folder(tmp_path).items():
         monkeypatch.setenv(key, value)
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 1\n"))
-    assert bench.main([]) == 1
-
-
-def test_bench_fails_when_ngspice_writes_nothing(tmp_path, monkeypatch):
-    for key, value in signoff_folder(tmp_path).items():
-        monkeypatch.setenv(key, value)
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n"))
-    assert bench.main([]) == 1
-
-
-def test_bench_fails_when_ngspice_reports_an_error(tmp_path, monkeypatch):
-    for key, value in signoff_folder(tmp_path).items():
-        monkeypatch.setenv(key, value)
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'Error: no such vector s_1_1'\nexit 0\n"))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, script))
     assert bench.main([]) == 1
 
 
