@@ -12,6 +12,13 @@ class MeasureError(Exception):
     pass
 
 
+def emit(name, value):
+    """Print a figure as signoff reads it, 'name = number'."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
 # WAVEFORM FILES
 
 def read_table(path):
@@ -76,6 +83,15 @@ def input_reflection(source_p, source_n, input_p, input_n, ohms):
         raise MeasureError("no current flows into the input, so no reflection can be taken")
     impedance = 2 * ohms * (input_p - input_n) / drop
     return abs((impedance - 2 * ohms) / (impedance + 2 * ohms))
+
+
+def gain_and_reflection(columns, ohms):
+    """Differential transducer gain in dB and input reflection magnitude at a table's first row, from the source
+    EMFs v(sp), v(sn), the input pins v(inp), v(inn) behind ohms a half, and the loads v(lp), v(ln)."""
+    source_p, source_n, input_p, input_n, output_p, output_n = [
+        column(columns, name)[0] for name in ("v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(lp)", "v(ln)")]
+    return (differential_gain_db(output_p, output_n, source_p, source_n),
+            input_reflection(source_p, source_n, input_p, input_n, ohms))
 
 
 def step_errors(gains):
@@ -215,6 +231,12 @@ def largest_level_within(levels, peaks, limit):
 
 
 # STABILITY
+
+def four_port(columns):
+    """The S-parameters s_i_j of a four-port in a wrdata table, one 4 x 4 matrix a row."""
+    return numpy.stack([numpy.stack([column(columns, f"s_{row}_{col}") for col in range(1, 5)], -1)
+                        for row in range(1, 5)], -2)
+
 
 def mixed_mode(matrix):
     """Differential and common-mode two-ports of a four-port whose ports are in+, in-, out+, out-."""

@@ -9,18 +9,12 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import hbts  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, emit  # noqa: E402
 
 CODES = 8
 FREQUENCY = 1e9
 SOURCE_OHMS = 50.0
 SETTLED_DB = 0.1
-
-
-def emit(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not a finite number")
-    print(f"{name} = {value:.6g}")
 
 
 def reflection_db(reflection):
@@ -132,9 +126,7 @@ def stability(arguments):
     worst = math.inf
     for code in arguments.codes:
         columns = measure.read_table(folder() / f"sp{code}.txt")
-        matrix = numpy.stack([numpy.stack([measure.column(columns, f"s_{row}_{col}") for col in range(1, 5)], -1)
-                              for row in range(1, 5)], -2)
-        for two_port in measure.mixed_mode(matrix):
+        for two_port in measure.mixed_mode(measure.four_port(columns)):
             worst = min(worst, float(numpy.min(measure.edwards_sinsky_mu(two_port))))
     emit("mu_min", worst)
 

@@ -10,14 +10,15 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import hbts  # noqa: E402
 import measure  # noqa: E402
+from cascade import FIXED_AMPLIFIER_DR_DB  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CODES = 8
 SOURCE_OHMS = 50.0
-FIXED_AMPLIFIER_DR_DB = 76.6
 VCE_LIMIT_V = 1.5
 P1DB_LEVELS = 16
 P1DB_SETTLE = 4e-9
@@ -100,11 +101,9 @@ def ac_figures(folder):
     """Gain and input reflection at each code."""
     gains, reflections = [], []
     for code in range(CODES):
-        columns = measure.read_table(folder / f"ac{code}.txt")
-        source_p, source_n, in_p, in_n, out_p, out_n = [measure.column(columns, name)[0] for name in
-                                                        ("v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(lp)", "v(ln)")]
-        gains.append(measure.differential_gain_db(out_p, out_n, source_p, source_n))
-        reflections.append(20 * math.log10(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS)))
+        gain, reflection = measure.gain_and_reflection(measure.read_table(folder / f"ac{code}.txt"), SOURCE_OHMS)
+        gains.append(gain)
+        reflections.append(20 * math.log10(reflection))
     return gains, reflections
 
 
@@ -112,9 +111,7 @@ def frequency_response(folder, code):
     """Frequencies and the differential transducer gain in dB from the stability bench's four-port."""
     columns = measure.read_table(folder / f"sp{code}.txt")
     frequencies = numpy.real(measure.column(columns, "frequency"))
-    matrix = numpy.stack([numpy.stack([measure.column(columns, f"s_{row}_{col}") for col in range(1, 5)], -1)
-                          for row in range(1, 5)], -2)
-    differential, _ = measure.mixed_mode(matrix)
+    differential, _ = measure.mixed_mode(measure.four_port(columns))
     return frequencies, 20 * numpy.log10(numpy.abs(differential[:, 1, 0]))
 
 
@@ -133,7 +130,7 @@ def compression_curve(folder, code, pairs):
 # TABLES
 
 def number(value, digits=2):
-    return "n/a" if value is None else f"{value:.{digits}f}"
+    return f"{value:.{digits}f}"
 
 
 def table(header, lines):

@@ -647,23 +647,20 @@ def draw_drivers(shared, sections, cell_right):
     pmos_x = [24.0 + 3.5 * index for index in range(9)]
     nmos_x = [64.5 + 3.0 * index for index in range(9)]
     y = DEVICE_Y
+
+    def driver(kind, x, parameters, poly_right, gate, strips):
+        pcell(cell, kind, x, y, **parameters)
+        box(cell, GATPOLY, x + 0.34, y - 0.68, x + poly_right, y - 0.18)
+        gate_pad(x + (0.34 + poly_right) / 2, y, low[gate])
+        for strip, net in enumerate(strips):
+            strip_riser(x + 0.15 + PITCH * strip, y + 2.0, high[net])
+
     for bit in range(3):
-        for offset, (drain, gate) in enumerate(((f"compdrive{bit}", f"code{bit}"), (f"compup{bit}", f"code{bit}"),
-                                                (f"trueup{bit}", f"compdrive{bit}"))):
-            x = pmos_x[3 * bit + offset]
-            pcell(cell, "pmosHV", x, y, **DRIVER_PMOS)
-            box(cell, GATPOLY, x + 0.34, y - 0.68, x + 1.62, y - 0.18)
-            gate_pad(x + 0.98, y, low[gate])
-            for strip, net in enumerate(("vdd", drain, "vdd")):
-                strip_riser(x + 0.15 + PITCH * strip, y + 2.0, high[net])
-        for offset, (drain, gate) in enumerate(((f"compdrive{bit}", f"code{bit}"), (f"compdown{bit}", f"code{bit}"),
-                                                (f"truedown{bit}", f"compdrive{bit}"))):
-            x = nmos_x[3 * bit + offset]
-            pcell(cell, "nmosHV", x, y, **DRIVER_NMOS)
-            box(cell, GATPOLY, x + 0.34, y - 0.68, x + 0.79, y - 0.18)
-            gate_pad(x + 0.565, y, low[gate])
-            for strip, net in enumerate(("vss", drain)):
-                strip_riser(x + 0.15 + PITCH * strip, y + 2.0, high[net])
+        inverter, compensation, true = (f"compdrive{bit}", f"code{bit}"), f"code{bit}", f"compdrive{bit}"
+        for offset, (drain, gate) in enumerate((inverter, (f"compup{bit}", compensation), (f"trueup{bit}", true))):
+            driver("pmosHV", pmos_x[3 * bit + offset], DRIVER_PMOS, 1.62, gate, ("vdd", drain, "vdd"))
+        for offset, (drain, gate) in enumerate((inverter, (f"compdown{bit}", compensation), (f"truedown{bit}", true))):
+            driver("nmosHV", nmos_x[3 * bit + offset], DRIVER_NMOS, 0.79, gate, ("vss", drain))
 
     # wells, thick oxide and taps
     # Each group gets a tap at both ends, because one tap left the far devices outside the

@@ -1,12 +1,11 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 from blocks import BlockError, MeasureError  # noqa: E402
-from measure import one_db_point  # noqa: E402
+from measure import emit, one_db_point, worst  # noqa: E402
 from cascade import ModelError, db, dynamic_range_db, largest_difference, sensitivity_dbm, undb  # noqa: E402
 from vga import BLOCKS, Vga, three_sigma_mv  # noqa: E402
 
@@ -18,12 +17,6 @@ STAGE_SWEEP_DB = STAGE_STEP_DB * (STAGE_LEVELS - 1)
 ATTENUATOR_FROM_DBM = -20.0
 ATTENUATOR_ABOVE_DB = 10.0
 ATTENUATOR_EXPANSION_DB = 1.0
-
-
-def emit(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not a finite number")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def attenuator_gain_change_db(gains):
@@ -63,7 +56,7 @@ def main(argv=None):
             emit(f"gain{code}_db", gain)
             emit(f"transistor_gain{code}_db", transistor)
         errors = model.step_errors_db()
-        emit("step_error_db", abs(max(errors, key=abs)))
+        emit("step_error_db", abs(worst(errors)))
 
         # NOISE AT CODE 0
         sources, loads = halves(model.sources(0)), halves(model.loads(0))

@@ -167,10 +167,7 @@ def two_port(run, block, codes=(0,)):
 
 
 def read_two_port(path):
-    columns = measure.read_table(path)
-    matrix = numpy.array([[measure.column(columns, f"s_{row}_{col}", path)[0] for col in range(1, 5)]
-                          for row in range(1, 5)])
-    differential, _ = measure.mixed_mode(matrix)
+    differential, _ = measure.mixed_mode(measure.four_port(measure.read_table(path))[0])
     return differential
 
 
@@ -278,10 +275,5 @@ def whole_ip(run):
         else:
             body.append(line)
     run.simulate("ip_ac", text[0], "\n".join(body))
-    gains = []
-    for code in range(CODES):
-        path = run.folder / f"ac{code}.txt"
-        source_p, source_n, out_p, out_n = [measure.column(measure.read_table(path), name, path)[0]
-                                            for name in ("v(sp)", "v(sn)", "v(lp)", "v(ln)")]
-        gains.append(measure.differential_gain_db(out_p, out_n, source_p, source_n))
-    return gains
+    return [measure.gain_and_reflection(measure.read_table(run.folder / f"ac{code}.txt"), PORT_OHMS)[0]
+            for code in range(CODES)]

@@ -1,10 +1,13 @@
 import math
+import sys
+from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 from cascade import (ModelError, available_gain, cascaded_p1db, chain, db, friis, input_impedance,
                      output_impedance, s_to_abcd, transducer_gain)
 
 DIFFERENTIAL_OHMS = 100.0
-STEP_DB = 3.0
 BLOCKS = ("attenuator", "input_stage", "output_stage")
 
 
@@ -33,8 +36,7 @@ class Vga:
         return [self.gain_db(code) for code in sorted(self.attenuator)]
 
     def step_errors_db(self):
-        gains = self.gains_db()
-        return [gain - gains[0] + STEP_DB * code for code, gain in enumerate(gains)][1:]
+        return measure.step_errors(self.gains_db())
 
     # INTERFACES
     # Each block sees the output impedance of what precedes it and the input impedance of what follows.

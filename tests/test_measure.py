@@ -252,3 +252,30 @@ def test_largest_level_within_a_limit_in_both_orders():
         measure.largest_level_within([-10, 0], [1.6, 1.7], 1.5)
     with pytest.raises(MeasureError):
         measure.largest_level_within([-10], [1.2], 1.5)
+
+
+# SHARED READERS
+
+def test_emit_prints_a_figure_and_refuses_a_non_finite_one(capsys):
+    measure.emit("gain_db", 20.74321)
+    assert capsys.readouterr().out == "gain_db = 20.7432\n"
+    with pytest.raises(MeasureError):
+        measure.emit("gain_db", math.nan)
+
+
+def test_gain_and_reflection_of_a_known_row():
+    into = 40 / 90
+    columns = {"v(sp)": numpy.array([1]), "v(sn)": numpy.array([-1]), "v(inp)": numpy.array([into]),
+               "v(inn)": numpy.array([-into]), "v(lp)": numpy.array([-2.5]), "v(ln)": numpy.array([2.5])}
+    gain, reflection = measure.gain_and_reflection(columns, 50)
+    assert gain == pytest.approx(20 * math.log10(5), abs=1e-9)
+    assert reflection == pytest.approx(10 / 90, abs=1e-9)
+
+
+def test_four_port_keeps_rows_and_columns_apart():
+    columns = {f"s_{row}_{col}": numpy.array([10 * row + col, 100 + 10 * row + col]) for row in range(1, 5) for col in range(1, 5)}
+    matrix = measure.four_port(columns)
+    assert matrix.shape == (2, 4, 4)
+    assert matrix[0, 2, 0] == 31 and matrix[0, 0, 2] == 13 and matrix[1, 3, 1] == 142
+    with pytest.raises(MeasureError):
+        measure.four_port({"s_1_1": numpy.array([1])})
