@@ -12,7 +12,7 @@ This is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver in IHP 
 
 The attenuator is terminated at both ends in about 50 ohm, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors, and its element values are fitted against that real termination at all five corners at once. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order. Every switch is written as `m` copies of its drawn 20 um finger, which is what the extraction gives.
 
-A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB, and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
+A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB (`make check` of 2026-12-20, started 04:59 UTC), and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
 
 The attenuator and the input stage are drawn by one klayout.db script, `layout/vga_core.py`, and every row of the specification simulates them extracted. The output stage and the mirror stay schematics with estimated wire loads. The supply-fed half of the mirror's reference makes the collector drops follow the supply and the rppd corner, which keeps every HBT at least 50 mV under the 1.5 V limit at the locked corners and at twelve crossings of the specification's ranges.
 

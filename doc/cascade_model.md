@@ -24,7 +24,7 @@ A four-port `.sp` at 1 GHz, with 50-ohm ports and the outputs behind DC blocks, 
 
 The bench also runs the `ac` bench's own deck on the whole IP at the eight codes and prints the largest difference between the model's gain and the transistors' as `gain_error_db`. A failed ngspice run, an error in its log, or a missing or garbled output file makes the bench exit with 1.
 
-The linear cascade is exact, so the gain agrees to 2e-5 dB at every corner as long as each fixture biases and loads its block as the IP does. The agreement row therefore checks the fixtures. The noise figure and the P1dB are where the model approximates. In `make check` of 2026-12-20 (started 04:59 UTC) the model's noise figure was within 0.001 dB of the `noise` bench at every corner, and its P1dB at code 7 was 0.05 to 0.30 dB under the `p1db` bench's, as a power-sum cascade of compression points predicts. The offset of the output stage alone, 6.0 to 8.1 mV at 3 sigma over 30 copies, compares with 9.5 mV from the whole IP's 30 samples at typical. The datasheet lists these at every corner.
+The linear cascade is exact, so the gain agrees as long as each fixture biases and loads its block as the IP does. The agreement row therefore checks the fixtures. In `make check` of 2026-12-20 (started 04:59 UTC) the gain agreed to 2e-5 dB at every corner. The noise figure and the P1dB are where the model approximates. In the same run the model's noise figure was within 0.001 dB of the `noise` bench at every corner, and its P1dB at code 7 was 0.05 to 0.30 dB under the `p1db` bench's, as a power-sum cascade of compression points predicts. The offset of the output stage alone, 6.0 to 8.1 mV at 3 sigma over 30 copies, compares with 9.5 mV from the whole IP's 30 samples at typical. The datasheet lists these at every corner.
 
 ## Failures met on the way
 
@@ -48,4 +48,4 @@ The source and load impedances are realised with series capacitors where their r
 
 `tests/faults/base_stopper_length.patch` writes both base stoppers of the output stage 16.55 um long for 1.655 um, about 440 ohm for 50 ohm. In a trial of the patched copy, the `noise` bench gave 7.35 dB at slow_hot and 5.69 dB at typical, and the `ac` bench gave 15.8 dB of gain at slow_hot (`signoff sim signoff/vga.toml noise ac --corner slow_hot,typical`, 2026-12-20).
 
-The fault was first entered against the model's own row, `receiver_sensitivity`. In `make check` of 2026-12-20 (started 04:59 UTC) that row caught it: the model's sensitivity moved from -98.55 dBm to -96.65 dBm at slow_hot, outside the -98.1 dBm limit at two of the five corners. That fault run took 490 s of the check, because a fault reruns its row at every corner and the model bench takes about 3.5 minutes a corner. The entry now names the `noise_figure` row, which the same slip fails and which reruns in seconds. In the clean-clone `.ci/run` of 2026-12-20 (started 05:42 UTC) that row caught it at 7.35 dB at slow_hot, outside the 5.9 dB limit at two of the five corners, and the fault runs took 41 s.
+The fault was first entered against the model's own row, `receiver_sensitivity`. In `make check` of 2026-12-20 (started 04:59 UTC) that row caught it: the model's sensitivity moved from -98.55 dBm to -96.65 dBm at slow_hot, outside the -98.1 dBm limit at two of the five corners. That fault run took 490 s of the check, because a fault reruns its row at every corner and the model bench takes about 3.2 minutes a corner (`signoff sim signoff/vga.toml model --corner typical`, 2026-12-20). The entry now names the `noise_figure` row, which the same slip fails and which reruns in seconds. In the clean-clone `.ci/run` of 2026-12-20 (started 05:42 UTC) that row caught it at 7.35 dB at slow_hot, outside the 5.9 dB limit at two of the five corners, and the fault runs took 41 s.
