@@ -5,11 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise p1db dc stability function model
 CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: check test layout signoff typical datasheet attenuator-corners compare-switch compare-attenuator hbt-nodes
+.PHONY: check test layout signoff typical datasheet attenuator-corners compare-switch compare-attenuator hbt-nodes rc-check
 
 # Tests, then the whole sign-off of every configuration, then the open items
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== runs and core-minutes of each bench"; $(PYTHON) benches/cost.py build/signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test:
@@ -50,3 +51,11 @@ hbt-nodes:
 compare-attenuator: layout
 	$(SIGNOFF) sim signoff/vga_attenuator.toml attenuator_loaded --corner $(CORNERS) --schematic -j 5 --out build/compare/schematic
 	$(SIGNOFF) sim signoff/vga_attenuator.toml attenuator_loaded --corner $(CORNERS) -j 5 --out build/compare/extracted
+
+# Both drawn cells with their wire resistance: noise at slow_hot, and ac with its mismatch samples at fast_cold
+# and slow_hot. signoff's table of each run is printed and kept in build/rc.
+rc-check: layout
+	@rm -rf build/rc; status=0; \
+	$(SIGNOFF) sim signoff/rc/vga_rc.toml noise --corner slow_hot --samples 0 --out build/rc/noise || status=1; \
+	$(SIGNOFF) sim signoff/rc/vga_rc.toml ac --corner fast_cold,slow_hot -j 8 --out build/rc/ac || status=1; \
+	cat build/rc/noise/spec/table.md build/rc/ac/spec/table.md; exit $$status

@@ -18,11 +18,23 @@ rloadn ln vss 50
 
 .control
 set wr_vecnames
-foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  ac lin 1 1e9 1e9
-  wrdata ac{$k}.txt v(sp) v(sn) v(inp) v(inn) v(lp) v(ln)
+
+* The code pins are stepped with alter, not alterparam and reset, so the netlist is parsed once.
+let supply = @vsupply[dc]
+set high = "$&supply"
+set code = 0
+foreach level2 0 $high
+  alter vcode2 dc = $level2
+  foreach level1 0 $high
+    alter vcode1 dc = $level1
+    foreach level0 0 $high
+      alter vcode0 dc = $level0
+      ac lin 1 1e9 1e9
+      wrdata ac{$code}.txt v(sp) v(sn) v(inp) v(inn) v(lp) v(ln)
+      let next = $code + 1
+      set code = "$&next"
+    end
+  end
 end
 .endc
 .end

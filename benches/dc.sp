@@ -22,7 +22,8 @@ rloadn ln vss 50
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1n 4u
+* Steps of up to 10 ns once the bias has settled, since the figures are the settled levels.
+tran 1n 4u 0 10n
 wrdata dc.txt all
 .endc
 .end

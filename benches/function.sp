@@ -1,21 +1,21 @@
-VGA power-up, code 7, tone, code 0 and back to code 7
+VGA power-up, then code 7, tone, code 0 and back to code 7 on the settled bias
 .include ../circuits/vga.spice
 .include harness.spice
 .include hbt_nodes.spice
-.param ramp=1u powered=0 emf=6.32m
+.param ramp=1u powered=0 emf=0
 
-* CODE PINS, 7 AT POWER-UP, 0 AT 1.6 US, 7 AGAIN AT 2.5 US
-.param edge=1.6u back=2.5u
-vcode0 drive0 vss pwl(0 0 {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
-vcode1 drive1 vss pwl(0 0 {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
-vcode2 drive2 vss pwl(0 0 {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
+* CODE PINS, 7 FROM POWER-UP, 0 AT THE EDGE, 7 AGAIN AT BACK
+.param edge=100u back=101u
+vcode0 drive0 vss pwl(0 {powered*vdd} {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
+vcode1 drive1 vss pwl(0 {powered*vdd} {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
+vcode2 drive2 vss pwl(0 {powered*vdd} {ramp} {vdd} {edge} {vdd} {edge+1n} 0 {back} 0 {back+1n} {vdd})
 rcode0 drive0 code0 100
 rcode1 drive1 code1 100
 rcode2 drive2 code2 100
 
-* TONE FROM 1.4 US, -40 DBM AVAILABLE A HALF
-vsp sp vss dc 0 sin(0 {emf} 1e9 1.4u)
-vsn sn vss dc 0 sin(0 {-emf} 1e9 1.4u)
+* TONE, -40 DBM AVAILABLE A HALF IN THE SECOND RUN
+vsp sp vss dc 0 sin(0 {emf} 1e9)
+vsn sn vss dc 0 sin(0 {-emf} 1e9)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -31,10 +31,24 @@ rloadn ln vss 50
 * default solver, because KLU breaks .noise.
 .option klu
 
+* The power-up run has no tone, so its steps may grow to 10 ns. The tone run starts from the operating point,
+* which the post script holds to the end of the power-up run, so both of its gains are read on a settled bias.
 .control
 set wr_vecnames
 set wr_singlescale
-tran 50p 2.8u
+
+* POWER-UP, CODE 7, NO SIGNAL
+tran 1n 6u 0 10n
+wrdata powerup.txt all
+
+* TONE, CODE 7 TO 0 AT 200 NS, BACK TO 7 AT 800 NS
+alterparam powered=1
+alterparam ramp=1n
+alterparam emf=6.32m
+alterparam edge=200n
+alterparam back=800n
+reset
+tran 50p 1.1u
 wrdata function.txt all
 .endc
 .end

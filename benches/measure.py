@@ -145,8 +145,11 @@ def tone(times, values, frequency, start, stop):
     return 2 * numpy.mean(sampled * numpy.exp(-2j * math.pi * frequency * grid))
 
 
-def one_db_point(powers, gains):
-    """Input power where the gain has fallen 1 dB below its small-signal value (that of the lowest power)."""
+def one_db_point(powers, gains, widest=math.inf):
+    """Input power where the gain has fallen 1 dB below its small-signal value (that of the lowest power).
+
+    A sweep may skip levels between its small-signal level and the compression, so the two levels around the
+    crossing must lie within widest dB of each other."""
     if len(powers) != len(gains) or len(powers) < 3:
         raise MeasureError("a compression sweep needs at least three levels")
     order = numpy.argsort(powers)
@@ -154,6 +157,9 @@ def one_db_point(powers, gains):
     target = gains[0] - 1.0
     for index in range(1, len(powers)):
         if gains[index] <= target:
+            if powers[index] - powers[index - 1] > widest:
+                raise MeasureError(f"the gain fell by 1 dB between {powers[index - 1]:g} and {powers[index]:g} dBm, "
+                                   f"levels more than {widest:g} dB apart")
             fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
             return powers[index - 1] + fraction * (powers[index] - powers[index - 1])
     raise MeasureError(f"the gain never fell by 1 dB up to {powers[-1]:g} dBm")

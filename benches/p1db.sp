@@ -26,14 +26,16 @@ rloadn ln vss 50
 .control
 set wr_vecnames
 set wr_singlescale
+* Level 0 is the small-signal reference. Levels 1 to 7 lie well inside the linear range at every corner and
+* are not run, so the post script checks that the 1 dB point falls between two levels 2 dB apart.
 foreach code 7 0
   alterparam code=$code
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach k 0 8 9 10 11 12 13 14 15
     let dbm = -24 + 2 * $k - 20 * (7 - $code) / 7
     let emf = sqrt(0.4 * 10^(dbm / 10))
     alterparam emf=$&emf
     reset
-    tran 10p 10n
+    tran 20p 10n
     wrdata p1db{$code}-{$k}.txt all
   end
 end

@@ -15,6 +15,8 @@ CODES = 8
 FREQUENCY = 1e9
 SOURCE_OHMS = 50.0
 SETTLED_DB = 0.1
+BIAS_SETTLED_V = 1e-3
+INPUT_COLLECTORS = ("v(xdut.s1p)", "v(xdut.s1n)")
 
 
 def reflection_db(reflection):
@@ -97,13 +99,13 @@ def p1db(arguments):
     pairs, peaks = hbts.pairs(), []
     for code in arguments.codes:
         powers, gains, levels = [], [], []
-        for level in range(arguments.levels):
+        for level in arguments.levels:
             columns = measure.read_table(folder() / f"p1db{code}-{level}.txt")
             power, gain = measure.level_and_gain(columns, FREQUENCY, arguments.settle)
             powers.append(power)
             gains.append(gain)
             levels.append(measure.peak_difference(columns, pairs)[0])
-        point = measure.one_db_point(powers, gains)
+        point = measure.one_db_point(powers, gains, arguments.widest)
         emit("p1db_dbm" if code == arguments.codes[0] else f"p1db{code}_dbm", point)
         order = numpy.argsort(powers)
         peaks.append(float(numpy.interp(point, numpy.asarray(powers)[order], numpy.asarray(levels)[order])))
@@ -131,8 +133,31 @@ def stability(arguments):
     emit("mu_min", worst)
 
 
+def bias_settling(columns, ramp, hold):
+    """Time from the end of the supply ramp until both of the input stage's collectors stay within BIAS_SETTLED_V
+    of their values at the end of the power-up run, which must then hold them for at least hold."""
+    times = measure.column(columns, "time")
+    elapsed = 0.0
+    for node in INPUT_COLLECTORS:
+        levels = measure.column(columns, node)
+        elapsed = max(elapsed, measure.settling_time(times, levels, levels[-1], BIAS_SETTLED_V, ramp))
+    if ramp + elapsed > times[-1] - hold:
+        raise MeasureError(f"the bias settles {1e9 * elapsed:.0f} ns after the ramp, less than {1e9 * hold:.0f} ns "
+                           "before the end of the power-up run")
+    return elapsed
+
+
 def function(arguments):
+    powerup = measure.read_table(folder() / "powerup.txt")
+    emit("bias_settling_ns", 1e9 * bias_settling(powerup, arguments.ramp, arguments.hold))
+
     columns = measure.read_table(folder() / "function.txt")
+    for node in INPUT_COLLECTORS:
+        start, settled = measure.column(columns, node)[0], measure.column(powerup, node)[-1]
+        if abs(start - settled) > BIAS_SETTLED_V:
+            raise MeasureError(f"{node} starts the tone run at {start:.4f} V, {1e3 * (start - settled):+.1f} mV from "
+                               "the end of the power-up run")
+
     times = measure.column(columns, "time")
     emf = measure.column(columns, "v(sp)") - measure.column(columns, "v(sn)")
     out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
@@ -147,7 +172,7 @@ def function(arguments):
     emit("gain_db", final)
     emit("gain7_db", gain(arguments.edge - arguments.window, arguments.edge))
     emit("settling_ns", 1e9 * measure.settling_time(starts + 4 * period, levels, final, SETTLED_DB, arguments.edge))
-    emit("vce_peak_v", measure.peak_difference(columns, hbts.pairs())[0])
+    emit("vce_peak_v", max(measure.peak_difference(table, hbts.pairs())[0] for table in (powerup, columns)))
 
 
 def main(argv=None):
@@ -158,13 +183,14 @@ def main(argv=None):
     benches.add_parser("input_stage")
     benches.add_parser("noise").add_argument("--sources", nargs="+", default=["rsp", "rsn"])
     option = benches.add_parser("p1db")
-    option.add_argument("--levels", type=int, required=True)
+    option.add_argument("--levels", nargs="+", type=int, required=True)
+    option.add_argument("--widest", type=float, required=True)
     option.add_argument("--settle", type=float, required=True)
     option.add_argument("--codes", nargs="+", type=int, default=[7, 0])
     benches.add_parser("dc").add_argument("--window", type=float, default=50e-9)
     benches.add_parser("stability").add_argument("--codes", nargs="+", type=int, default=[0, 7])
     option = benches.add_parser("function")
-    for name in ("edge", "measure", "window"):
+    for name in ("ramp", "hold", "edge", "measure", "window"):
         option.add_argument(f"--{name}", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:

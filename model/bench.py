@@ -14,6 +14,8 @@ OUTPUT_CEILING_DBM = 12.0
 STAGE_LEVELS = 16
 STAGE_STEP_DB = 2.0
 STAGE_SWEEP_DB = STAGE_STEP_DB * (STAGE_LEVELS - 1)
+STAGE_RUN = (0,) + tuple(range(4, 13))
+STAGE_WIDEST_DB = STAGE_STEP_DB + 0.5
 ATTENUATOR_FROM_DBM = -20.0
 ATTENUATOR_ABOVE_DB = 10.0
 ATTENUATOR_EXPANSION_DB = 1.0
@@ -75,8 +77,10 @@ def main(argv=None):
             block_points = [None]
             for index in (1, 2):
                 start = OUTPUT_CEILING_DBM - gains_ahead[index] - STAGE_SWEEP_DB
-                levels = [start + STAGE_STEP_DB * level for level in range(STAGE_LEVELS)]
-                point = one_db_point(*blocks.sweep(run, BLOCKS[index], sources[index], loads[index], code, levels))
+                # Level 0 is the small-signal reference; the levels between it and the compression are skipped.
+                levels = [start + STAGE_STEP_DB * level for level in STAGE_RUN]
+                point = one_db_point(*blocks.sweep(run, BLOCKS[index], sources[index], loads[index], code, levels),
+                                     STAGE_WIDEST_DB)
                 emit(f"p1db{code}_{BLOCKS[index]}_dbm", point)
                 block_points.append(undb(point))
 

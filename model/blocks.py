@@ -211,7 +211,7 @@ def sweep(run, block, source_half, load_half, code, levels_dbm, settle=4e-9):
         f"  let emf = sqrt(8 * {source_half.real:.6g} * 1e-3 * 10^($dbm / 10))",
         "  alterparam emf=$&emf",
         "  reset",
-        "  tran 10p 10n",
+        "  tran 20p 10n",
         f"  wrdata {name}_{{$dbm}}.txt v(sp) v(sn) v(lp) v(ln)",
         "end",
         ".endc",

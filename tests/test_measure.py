@@ -135,6 +135,23 @@ def test_one_db_point_of_a_soft_limiter():
     assert measure.one_db_point(list(powers[::-1]), list(gains[::-1])) == pytest.approx(point)
 
 
+def test_one_db_point_with_skipped_levels():
+    powers = numpy.array([-40.0] + list(numpy.arange(-20.0, 0.0, 2.0)))
+    gains = 20 - 10 * numpy.log10(1 + 10 ** ((powers + 10) / 10))
+    small = gains[0]
+    exact = -10 + 10 * math.log10(10 ** ((20 - small + 1) / 10) - 1)
+    assert measure.one_db_point(list(powers), list(gains), widest=2.5) == pytest.approx(exact, abs=0.1)
+    assert measure.one_db_point(list(powers[::-1]), list(gains[::-1]), widest=2.5) == pytest.approx(exact, abs=0.1)
+
+
+def test_one_db_point_refuses_a_crossing_in_a_gap():
+    powers = numpy.array([-40.0, -4.0, -2.0, 0.0])
+    gains = 20 - 10 * numpy.log10(1 + 10 ** ((powers + 10) / 10))
+    with pytest.raises(MeasureError):
+        measure.one_db_point(list(powers), list(gains), widest=2.5)
+    assert measure.one_db_point(list(powers), list(gains)) < -4
+
+
 def test_one_db_point_needs_compression():
     with pytest.raises(MeasureError):
         measure.one_db_point([-30, -20, -10], [20, 19.9, 19.5])

@@ -91,22 +91,71 @@ def test_stability_of_a_matched_attenuator(tmp_path, monkeypatch, capsys):
     assert figures(capsys)["mu_min"] == pytest.approx(4.0)
 
 
-def test_function_gain_and_settling(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+FUNCTION_ARGUMENTS = ["function", "--ramp", "1e-6", "--hold", "1e-6", "--edge", "0.6e-6", "--measure", "1.4e-6",
+                      "--window", "100e-9"]
+
+
+def powerup_file(folder, drift=0.05, tau=200e-9, peak=1.3, stop=4e-6):
+    """Input collectors that fall by drift after the 1 us ramp with time constant tau, one HBT pair at peak once."""
+    times = numpy.arange(0, stop, 10e-9)
+    collector = 1.0 + drift * numpy.exp(-numpy.clip(times - 1e-6, 0, None) / tau)
+    high = numpy.where(numpy.abs(times - 0.5e-6) < 5e-9, peak, 1.1)
+    rows = numpy.stack([times, collector, collector, high, 0 * times], 1)
+    write(folder / "powerup.txt", ["time", "xdut.s1p", "xdut.s1n", "v(c)", "v(e)"], rows)
+    return collector[-1]
+
+
+def function_file(folder, start=None):
     times = numpy.arange(0, 1.6e-6, 10e-12)
     edge = 0.6e-6
     gain = numpy.where(times < edge, 10 ** ((20 - 21) / 20), 10 ** (20 / 20) * (1 - 0.5 * numpy.exp(-numpy.clip(times - edge, 0, None) / 50e-9)))
     emf = 0.01 * numpy.sin(2 * math.pi * 1e9 * times)
     out = gain * emf / 2
-    rows = numpy.stack([times, emf / 2, -emf / 2, out / 2, -out / 2, 1.2 + 0 * times, 0.2 + 0 * times], 1)
-    write(tmp_path / "function.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)"], rows)
-    assert post.main(["function", "--edge", "0.6e-6", "--measure", "1.4e-6", "--window", "100e-9"]) == 0
+    collector = (start if start is not None else 1.0) + 0 * times
+    rows = numpy.stack([times, emf / 2, -emf / 2, out / 2, -out / 2, 1.2 + 0 * times, 0.2 + 0 * times, collector, collector], 1)
+    write(folder / "function.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)", "xdut.s1p", "xdut.s1n"], rows)
+
+
+def test_function_gain_and_settling(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    function_file(tmp_path, powerup_file(tmp_path))
+    assert post.main(FUNCTION_ARGUMENTS) == 0
     found = figures(capsys)
+    assert found["bias_settling_ns"] == pytest.approx(200 * math.log(0.05 / 1e-3), abs=10)
     assert found["gain_db"] == pytest.approx(20, abs=0.01)
     assert found["gain7_db"] == pytest.approx(-1, abs=0.01)
     assert found["settling_ns"] == pytest.approx(50 * math.log(0.5 / (1 - 10 ** (-0.1 / 20))), abs=5)
-    assert found["vce_peak_v"] == pytest.approx(1.0)
+    assert found["vce_peak_v"] == pytest.approx(1.3)
+
+
+def test_function_bias_settling_scales_with_its_time_constant(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    function_file(tmp_path, powerup_file(tmp_path, tau=400e-9, stop=6e-6))
+    assert post.main(FUNCTION_ARGUMENTS) == 0
+    assert figures(capsys)["bias_settling_ns"] == pytest.approx(400 * math.log(0.05 / 1e-3), abs=20)
+
+
+def test_function_bias_still_drifting_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    function_file(tmp_path, powerup_file(tmp_path, tau=700e-9))
+    assert post.main(FUNCTION_ARGUMENTS) == 1
+
+
+def test_function_tone_run_off_the_settled_bias_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    function_file(tmp_path, powerup_file(tmp_path) + 2e-3)
+    assert post.main(FUNCTION_ARGUMENTS) == 1
+
+
+def test_function_without_its_power_up_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    function_file(tmp_path)
+    assert post.main(FUNCTION_ARGUMENTS) == 1
 
 
 def test_attenuator_loss_steps_and_reflection(tmp_path, monkeypatch, capsys):
@@ -124,12 +173,13 @@ def test_attenuator_loss_steps_and_reflection(tmp_path, monkeypatch, capsys):
     assert found["s11_db"] == pytest.approx(20 * math.log10(5 / 105), abs=1e-3)
 
 
-def test_p1db_of_a_soft_limiter(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+LEVELS = [0] + list(range(8, 19))
+
+
+def soft_limiter_folder(folder, levels):
     times = numpy.arange(0, 12e-9, 5e-12)
     for code, knee in ((7, 1.0), (0, 0.1)):
-        for level in range(19):
+        for level in levels:
             dbm = -30 + 2 * level - 20 * (7 - code) / 7
             emf = math.sqrt(0.4 * 10 ** (dbm / 10))
             drive = 5 * emf * numpy.sin(2 * math.pi * 1e9 * times)
@@ -137,8 +187,14 @@ def test_p1db_of_a_soft_limiter(tmp_path, monkeypatch, capsys):
             swing = 1.0 + abs(out).max() * (0.2 if code == 7 else 6)
             rows = numpy.stack([times, emf * numpy.sin(2 * math.pi * 1e9 * times), -emf * numpy.sin(2 * math.pi * 1e9 * times),
                                 out / 2, -out / 2, swing + 0 * times, 0 * times], 1)
-            write(tmp_path / f"p1db{code}-{level}.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)"], rows)
-    assert post.main(["p1db", "--levels", "19", "--settle", "2e-9"]) == 0
+            write(folder / f"p1db{code}-{level}.txt", ["time", "v(sp)", "v(sn)", "v(lp)", "v(ln)", "v(c)", "v(e)"], rows)
+
+
+def test_p1db_of_a_soft_limiter(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    soft_limiter_folder(tmp_path, LEVELS)
+    assert post.main(["p1db", "--levels", *map(str, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 0
     found = figures(capsys)
     expected7 = 10 * math.log10((tanh_one_db_drive() * 1.0 / 5) ** 2 / 0.4)
     assert found["p1db_dbm"] == pytest.approx(expected7, abs=0.3)
@@ -157,10 +213,17 @@ def tanh_one_db_drive():
     return low
 
 
+def test_p1db_crossing_in_the_skipped_levels_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    soft_limiter_folder(tmp_path, [0, 16, 17, 18])
+    assert post.main(["p1db", "--levels", "0", "16", "17", "18", "--widest", "2.5", "--settle", "2e-9"]) == 1
+
+
 def test_p1db_missing_level_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
-    assert post.main(["p1db", "--levels", "19", "--settle", "2e-9"]) == 1
+    assert post.main(["p1db", "--levels", *map(str, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 1
 
 
 def input_stage_file(folder, gain, input_ohms, columns=("v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)", "v(s1n)")):
