@@ -32,9 +32,10 @@ typical: layout
 	$(SIGNOFF) sim signoff/vga.toml $(BENCHES) --corner typical --samples 0 -j 6 --out build/typical
 	@cat build/typical/spec/table.md
 
-# The datasheet and its plots, from the runs that the last make check left in build/signoff
+# The datasheet and its plots, from the runs that the last make check left in build/signoff and the last
+# make rc-check in build/rc
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --rc-run "$(RC_RUN)"
 
 # The attenuator alone at the five corners
 attenuator-corners:

@@ -143,8 +143,7 @@ def row_table(config, folder, run):
     for row in rows(config):
         name, low, high = row["name"], row.get("min"), row.get("max")
         unit = f" {row['unit']}" if row.get("unit") else ""
-        limit = (f"at least {low:g}{unit}" if high is None else f"at most {high:g}{unit}" if low is None
-                 else f"{low:g} to {high:g}{unit}")
+        limit = limit_text(low, high, unit)
         if name not in found:
             raise MeasureError(f"{folder / 'values.csv'} has no value of row {name}")
         where, value, netlist = worst(found[name], low, high)
@@ -152,6 +151,36 @@ def row_table(config, folder, run):
         kind = " (stretch, gates nothing)" if row.get("stretch") else ""
         lines.append([f"`{name}`: {row['about']}{kind}", limit, f"{value:.4g}{unit}", where, source, run])
     return table(["Row", "Limit", "Worst", "Where", "Source", "Run"], lines)
+
+
+def limit_text(low, high, unit):
+    return (f"at least {low:g}{unit}" if high is None else f"at most {high:g}{unit}" if low is None
+            else f"{low:g} to {high:g}{unit}")
+
+
+def rc_table(config, signed, rc_folders):
+    """Each row that the wire-resistance runs measured, at each of their corners, beside the signed figure of the
+    same corner and with its margin to the limit."""
+    limits = {row["name"]: row for row in rows(config) if not row.get("stretch")}
+    found = {}
+    for folder in rc_folders:
+        for name, entries in values(folder / "values.csv").items():
+            found.setdefault(name, []).extend(entries)
+    lines = []
+    for name in (name for name in limits if name in found):
+        row = limits[name]
+        low, high = row.get("min"), row.get("max")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        for corner in dict.fromkeys(where.split(",")[0] for where, _, _ in found[name]):
+            rc_where, rc_value, _ = worst([entry for entry in found[name] if entry[0].split(",")[0] == corner], low, high)
+            same = [entry for entry in signed.get(name, []) if entry[0] == rc_where]
+            margin = min(rc_value - low if low is not None else math.inf, high - rc_value if high is not None else math.inf)
+            lines.append([f"`{name}`", rc_where, limit_text(low, high, unit),
+                          f"{worst(same, low, high)[1]:.4g}{unit}" if same else "not run there",
+                          f"{rc_value:.4g}{unit}", f"{margin:.4g}{unit}"])
+    if not lines:
+        raise MeasureError("the wire-resistance runs hold no value of any row")
+    return table(["Row", "Where", "Limit", "Signed", "With wire resistance", "Margin with wire resistance"], lines)
 
 
 # PLOTS
@@ -227,7 +256,8 @@ def gather(build):
         entry = {"gains": gains, "reflections": reflections, "step_errors": measure.step_errors(gains)}
         entry["nf"] = printed(spec / "noise" / corner / "post.log", ["nf_db"])["nf_db"]
         entry["p1db"] = printed(spec / "p1db" / corner / "post.log", ["p1db_dbm", "p1db0_dbm"])
-        entry["function"] = printed(spec / "function" / corner / "post.log", ["gain_db", "gain7_db", "settling_ns"])
+        entry["function"] = printed(spec / "function" / corner / "post.log",
+                                    ["gain_db", "gain7_db", "settling_ns", "bias_settling_ns"])
         entry["model"] = printed(spec / "model" / corner / "command.log",
                                  ["gain_error_db", "nf_db", "p1db7_dbm", "p1db0_dbm", "offset_mv", "sensitivity_dbm",
                                   "dynamic_range_db", "attenuator7_gain_change_db"])
@@ -237,9 +267,10 @@ def gather(build):
     return data
 
 
-def sections(data, build, run):
-    filled = {"RUN": run}
-    power = values(build / "vga" / "spec" / "values.csv")["power"]
+def sections(data, build, run, rc, rc_run):
+    filled = {"RUN": run, "RC_RUN": rc_run}
+    signed = values(build / "vga" / "spec" / "values.csv")
+    power = signed["power"]
     typical = data["typical"]
     filled["SUMMARY"] = (f"At typical it gives {typical['gains'][0]:.1f} dB at code 0 with a noise figure of "
                          f"{typical['nf']:.1f} dB, and draws {dict((where, value) for where, value, _ in power)['typical']:.0f} mW")
@@ -247,6 +278,7 @@ def sections(data, build, run):
     filled["CELL_ROWS"] = "\n\n".join(row_table(CONFIGS[name], build / name / "spec", run)
                                       for name in ("vga_attenuator", "vga_input_stage"))
     filled["CROSSED_ROWS"] = row_table(CONFIGS["vga_crossed"], build / "vga_crossed" / "spec", run)
+    filled["RC"] = rc_table(CONFIGS["vga"], signed, [rc / "noise" / "spec", rc / "ac" / "spec"])
 
     filled["RECEIVER"] = table(
         ["Corner", "NF, model (dB)", "NF, transistors (dB)", "P1dB code 7, model (dBm)", "P1dB code 7, transistors (dBm)",
@@ -277,8 +309,10 @@ def sections(data, build, run):
     filled["BAND"] = table(["Corner", "code 0, low (MHz)", "code 0, high (GHz)", "code 7, low (MHz)",
                             "code 7, high (GHz)"], lines)
 
-    filled["SETTLING"] = table(["Corner", "Gain at code 7 (dB)", "Gain at code 0 (dB)", "Settling to 0.1 dB (ns)"],
-                               [[corner, number(entry["function"]["gain7_db"]), number(entry["function"]["gain_db"]),
+    filled["SETTLING"] = table(["Corner", "Bias settled after the ramp (ns)", "Gain at code 7 (dB)",
+                                "Gain at code 0 (dB)", "Settling to 0.1 dB (ns)"],
+                               [[corner, number(entry["function"]["bias_settling_ns"], 0),
+                                 number(entry["function"]["gain7_db"]), number(entry["function"]["gain_db"]),
                                  number(entry["function"]["settling_ns"], 0)] for corner, entry in data.items()])
 
     lines = []
@@ -310,16 +344,18 @@ def fill(template, filled):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet and plots from the runs of make check.")
     parser.add_argument("--run", required=True, help="the run's name as the datasheet gives it")
+    parser.add_argument("--rc-run", required=True, help="the name of the run of make rc-check")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--rc", type=Path, default=ROOT / "build" / "rc")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--images", type=Path, default=ROOT / "doc" / "img")
     arguments = parser.parse_args(argv)
-    if not arguments.run.strip():
-        print("Error: name the run", file=sys.stderr)
+    if not arguments.run.strip() or not arguments.rc_run.strip():
+        print("Error: name both runs", file=sys.stderr)
         return 1
     try:
         data = gather(arguments.build)
-        text = fill(TEMPLATE.read_text(), sections(data, arguments.build, arguments.run))
+        text = fill(TEMPLATE.read_text(), sections(data, arguments.build, arguments.run, arguments.rc, arguments.rc_run))
         plots(data, arguments.images)
     except (MeasureError, ValueError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)

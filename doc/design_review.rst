@@ -101,3 +101,61 @@ The landed schematic was run at its corners and at crossings of the specificatio
      - moderate
      - LVS compares rppd widths and lengths, so a narrowed arm is not an LVS-invisible fault. The layout fault draws the 12 dB series arm as two rppd of half length in series, which LVS merges back while the extraction keeps the extra heads (about 15 ohm). It is aimed at the attenuator's own row.
      - The ``[[fault]]`` entry of ``signoff/vga_attenuator.toml``.
+
+Third round
+-----------
+
+The signed IP was run as its receiver will use it: with the reference absent and late, under overdrive, at the receiver's own IFs, with wire resistance, and with the whole of CI timed. The plan's sections on the IF band, the conditions that the receiver makes, the modes, the drawn blocks and the run time were then read by hand. The figures of the first column are the review's own runs. Where a case is marked as later work, the plan's fix is not built yet and no row of this project covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With no reference the mirror's supply-fed share alone biases the stages at about 60%, and at fast_cold the HBTs sit at 1.67 V. No bench removes the reference.
+     - serious
+     - The reference is specified as 1 mA within 10%. A reference detector with hysteresis holds the IP in power-down under about 0.8 mA.
+     - Later work: the reference detector and the power-down state, with a row on Vce with the reference absent, late and at both ends of its range.
+   * - A -10 dBm burst at code 0 takes an input-stage HBT to 1.563 V at 1 GHz and 1.577 V at 250 MHz at fast_cold. The compression row only looks at the 1 dB point.
+     - serious
+     - The largest input is -10 dBm a half at every code and frequency of the band, with every HBT at 1.5 V or less up to it.
+     - Later work: a row on Vce under a -10 dBm burst and the whole grid as a make target. The datasheet's headroom table gives the largest input from the ``p1db`` sweep meanwhile.
+   * - At slow_cold the input stage's collector still falls with a time constant of about 280 ns a microsecond after the ramp, so the ``function`` bench read its code-7 gain on a drifting bias (0.832 dB against 0.948 dB settled). The note on the input stage's settling quoted a testbench that was not kept.
+     - moderate
+     - The ``function`` bench powers up in a run of its own, prints the bias settling time, and reads both gains in a second run from the settled operating point; its post script fails if the bias has not settled or the second run starts away from it. In ``make check`` of 2026-12-20 (started 10:06 UTC) the bias settles 678 to 1203 ns after the ramp and the code-7 gain at slow_cold is 0.876 dB. The remaining 0.1 dB against the ``ac`` bench is the 50 ps time step. The settling note now quotes that run.
+     - ``function`` bench (``bias_settling_ns``); rows function and vce_switching; the notes "Function bench on a settled bias" and "Input stage settled in microseconds".
+   * - With ``parasitics = "rc"`` on both drawn cells the noise figure at slow_hot is 5.596 dB against 5.453 dB, and a step at fast_cold moves by 0.16 dB. The signed netlist has no wire resistance.
+     - moderate
+     - Capacitance-only sign-off kept, with an RC cross-check as a make target whose figures stand in the datasheet beside the signed ones. In the run of 2026-12-20 (started 09:58 UTC) the noise figure at slow_hot is 5.595 dB, the step error 0.203 dB at 3 sigma at fast_cold, the gain 19.04 dB at slow_hot and the imbalance 0.133 dB at fast_cold. Every row keeps its margin, so none is listed as open.
+     - ``make rc-check`` (``signoff/rc/vga_rc.toml``); the datasheet's section on wire resistance.
+   * - At 163 MHz the gain at slow_hot is 16.00 dB, the step errors 0.56 to 0.93 dB and the input reflection -2.9 to -4.3 dB; at 2 GHz the gain is 14.77 dB and the step errors 0.74 to 1.33 dB. Every row is taken at 1 GHz only.
+     - serious
+     - The rows are carried across 163 MHz to 2 GHz and the ladder and the coupling blocks are fitted over the band.
+     - Later work: band rows on the ``ac`` and ``noise`` runs.
+   * - A clean-clone ``.ci/run`` was timed at about 215 core-minutes, near two hours on a 2-core machine.
+     - serious
+     - ``make check`` is measured as the CPU time of its child processes and held to 100 core-minutes by counts. Measured here, the landed design took 94.8 core-minutes (started 09:38 UTC, with other simulations beside it). The ``ac`` codes are stepped with ``alter``, the ``p1db`` and model sweeps run the levels around their compression at 20 ps, the ``dc`` steps grow once settled and the ``function`` bench's power-up has large steps. A clean clone of 103ba76 then took 46.2 core-minutes (started 10:06 UTC) with every row met.
+     - ``/usr/bin/time`` in ``.ci/run``; ``benches/cost.py`` after every ``make check``; the README's table; the note "Run time".
+   * - Power-down by cutting the bias alone puts the supply across every HBT, and the code pins' 50 kohm pull-downs draw 60 uA each at 2.7 V.
+     - serious
+     - PMOS headers in the collector rails, opened in power-down with the rails then held at vss, closed only after the bias is up; pull-downs of 1 Mohm or more.
+     - Later work: rows on the power-down current and on Vce in power-down and through its transitions.
+   * - A supply-fed share that follows the reference leaves no bias and the collectors at the supply when the reference is absent, and half the reference gives 1.57 to 1.95 V at fast_cold.
+     - serious
+     - Supply-fed share kept; the reference detector of the first case drives the power-down state.
+     - Later work, with the first case.
+   * - The band's larger coupling and feedback blocks raise the input stage's base settling to about 1.2 us at slow_cold, against a wake-up budget of 1 us.
+     - serious
+     - The settling time constant is a constraint of the band's fit; a speed-up of the base feeds after wake-up is allowed.
+     - Later work: the wake-up row. The ``function`` bench's ``bias_settling_ns`` gives the landed figure meanwhile.
+   * - The new rows as first planned would take about 60 core-minutes for the loop's residual at every corner and about 350 for the overdrive grid.
+     - serious
+     - A cost table per bench, new figures on runs that exist, samples at typical only except the locked step error, and long grids as make targets.
+     - The README's table, which each new bench joins with its runs and cost.
+   * - The offset loop's transconductor, cut off while the outputs sit at the supply, holds a second stable state with no gain, and its noise injected at the base limits its gm.
+     - serious
+     - The pair's currents mirrored into a difference with no common-mode current, injection behind the base feed at a node held by a MIM, inputs working up to the supply or clamped, and a start-up row with the loop on.
+     - Later work: the loop's rows.

@@ -81,10 +81,40 @@ def test_template_and_sections_must_match():
 def test_committed_template_asks_for_what_the_generator_makes():
     markers = set(__import__("re").findall(r"@([A-Z_]+)@", datasheet.TEMPLATE.read_text()))
     assert markers == {"RUN", "SUMMARY", "ROWS", "CELL_ROWS", "CROSSED_ROWS", "RECEIVER", "AGREEMENT", "REFLECTION", "BAND",
-                       "SETTLING", "HEADROOM"}
+                       "SETTLING", "HEADROOM", "RC", "RC_RUN"}
 
 
 def test_rows_of_the_main_configuration_include_the_locked_ones():
     names = [row["name"] for row in datasheet.rows(datasheet.CONFIGS["vga"])]
     for name in ("gain", "step_error", "noise_figure", "p1db", "model_agreement", "receiver_sensitivity"):
         assert name in names
+
+
+def rc_folders(tmp_path, noise, steps):
+    (tmp_path / "noise").mkdir(parents=True)
+    (tmp_path / "noise" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"noise_figure,{where},{value},dB,schematic\n" for where, value in noise))
+    (tmp_path / "ac").mkdir()
+    (tmp_path / "ac" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f'step_error,"{where}",{value},dB,schematic\n' for where, value in steps))
+    return [tmp_path / "noise", tmp_path / "ac"]
+
+
+def test_rc_table_beside_the_signed_figures_in_both_orders(tmp_path):
+    signed = {"noise_figure": [("typical", 4.2, "schematic"), ("slow_hot", 5.45, "schematic")]}
+    steps = [("fast_cold, 3sigma of 30 samples", 0.05), ("fast_cold, 3sigma of 30 samples", 0.22)]
+    for order in (1, -1):
+        folders = rc_folders(tmp_path / str(order), [("slow_hot", 5.6)], steps[::order])
+        lines = datasheet.rc_table(datasheet.CONFIGS["vga"], signed, folders).split("\n")[2:]
+        assert lines[0] == "| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | not run there | 0.22 dB | 0.08 dB |"
+        assert lines[1] == "| `noise_figure` | slow_hot | at most 5.9 dB | 5.45 dB | 5.6 dB | 0.3 dB |"
+
+
+def test_rc_table_needs_its_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.rc_table(datasheet.CONFIGS["vga"], {}, [tmp_path / "absent"])
+    folders = rc_folders(tmp_path, [], [])
+    (folders[0] / "values.csv").write_text("row,where,value,unit,netlist\nunknown_row,typical,1,dB,schematic\n")
+    (folders[1] / "values.csv").write_text("row,where,value,unit,netlist\nunknown_row,typical,1,dB,schematic\n")
+    with pytest.raises(MeasureError):
+        datasheet.rc_table(datasheet.CONFIGS["vga"], {}, folders)

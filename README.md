@@ -12,13 +12,13 @@ This is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver in IHP 
 
 The attenuator is terminated at both ends in about 50 ohm, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors, and its element values are fitted against that real termination at all five corners at once. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order. Every switch is written as `m` copies of its drawn 20 um finger, which is what the extraction gives.
 
-A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB (`make check` of 2026-12-20, started 04:59 UTC), and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
+A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB (`make check` of 2026-12-20, started 10:06 UTC), and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
 
 The attenuator and the input stage are drawn by one klayout.db script, `layout/vga_core.py`, and every row of the specification simulates them extracted. The output stage and the mirror stay schematics with estimated wire loads. The supply-fed half of the mirror's reference makes the collector drops follow the supply and the rppd corner, which keeps every HBT at least 50 mV under the 1.5 V limit at the locked corners and at twelve crossings of the specification's ranges.
 
 ## Results
 
-The figures are from `make check` of 2026-12-20 (started 04:59 UTC), which ran `signoff run` on the four configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.
+The figures are from `make check` of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76), which ran `signoff run` on the four configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.
 
 | Quantity | Specification | Worst | Where |
 |---|---|---|---|
@@ -32,7 +32,7 @@ The figures are from `make check` of 2026-12-20 (started 04:59 UTC), which ran `
 | Power | 80 mW max, typical | 70.4 mW | typical |
 | Highest HBT Vce, no signal | 1.5 V max | 1.194 V | fast_cold |
 | Highest HBT Vce at the compression point, codes 7 and 0 | 1.45 V max (project row) | 1.359 V | fast_cold |
-| Highest HBT Vce through power-up and both code changes | 1.45 V max (project row) | 1.294 V | fast_cold |
+| Highest HBT Vce through power-up and both code changes | 1.45 V max (project row) | 1.295 V | fast_cold |
 | Gain at code 0 from the whole-IP transient | 16.6 dB min | 18.83 dB (typical 20.67 dB) | slow_hot |
 | Stability, Edwards-Sinsky mu, 10 MHz to 30 GHz | 1.0 min | 1.530 | fast_cold |
 | Model against transistors, largest gain difference at any code | 0.3 dB max | 2.0e-5 dB (model) | fast_cold |
@@ -44,10 +44,13 @@ Other figures of the same run, which no row judges:
 | Quantity | Figure | Bench |
 |---|---|---|
 | Input P1dB at code 0 | -23.99 to -20.53 dBm | `p1db` |
-| Gain at code 7 | -2.15 to 1.13 dB | `function` |
+| Bias settling after power-up, the input stage's collectors to within 1 mV | 678 to 1203 ns after the ramp | `function` |
+| Gain at code 7, on the settled bias | -2.12 to 1.13 dB | `function` |
 | Settling of the gain after code 7 to 0, to 0.1 dB | 192 to 288 ns | `function` |
 
 The whole IP's input reflection, the worst over the eight codes, is -6.6 dB at slow_hot and -7.2 dB at typical (`ac` bench, five corners, with both cells extracted). This misses the plan's aim of -10 dB, and it stands in `signoff/pending` (see the note "Input reflection of the IP" in `doc/`).
+
+The signed rows extract capacitance only. With the wire resistance of both drawn cells extracted as well (`make rc-check` of 2026-12-20, started 09:58 UTC), the noise figure at slow_hot is 5.60 dB, the step error 0.203 dB at 3 sigma at fast_cold and the gain 19.04 dB at slow_hot, so every row that those runs measure keeps its margin. The datasheet sets each figure beside the signed one.
 
 ### Drawn cells
 
@@ -88,7 +91,26 @@ The tests and the whole sign-off, as CI runs them:
 make check
 ```
 
-`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It took 36 minutes on 8 cores on 2026-12-20, when the model's planted fault still reran the model bench at every corner. With that fault on the noise row, a clean clone ran `.ci/run` with an empty HOME in 28 minutes on 8 cores on the same day. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest) and checks that the rest is present. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` on every configuration in `signoff/`, then prints each bench's runs and core-minutes (`benches/cost.py`) and `signoff/pending`. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest) and GNU time, checks that the rest is present, and runs `make check` under `/usr/bin/time`, so that CI prints the CPU time of every simulation. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+
+### Run time
+
+CI may run on a machine of 2 cores within two hours, so a whole `make check` is held to 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock. A clean clone of 103ba76 ran `/usr/bin/time make check` in 542 s on 8 cores on 2026-12-20 (started 10:06 UTC) and took 46.2 core-minutes (2727 s user, 44 s system). The table gives each bench's share of that run, summed over the four configurations and the planted faults from the time that each run's folder was being written, which is its CPU time because every run is one single-threaded process.
+
+| Bench | Runs | Core-minutes | What sets the count |
+|---|---|---|---|
+| `ac` | 172 | 14.7 | 5 corners, 150 mismatch samples, 5 runs of a planted fault and 12 crossings; 8 codes a run, stepped with `alter` in one parsed netlist |
+| `p1db` | 17 | 10.3 | 5 corners and 12 crossings; codes 7 and 0, 9 levels each (the small-signal level and the 8 around the compression), 10 ns at 20 ps |
+| `function` | 5 | 7.9 | 5 corners; a power-up run of 6 us whose steps may grow to 10 ns, then a tone run of 1.1 us at 50 ps |
+| `model` | 5 | 6.1 | 5 corners; compression sweeps of 10 levels a stage and 4 for the attenuator, at 20 ps |
+| `attenuator_loaded` | 10 | 1.7 | 5 corners and 5 runs of the layout fault |
+| `dc` | 47 | 1.6 | 5 corners, 30 mismatch samples and 12 crossings; 4 us whose steps may grow to 10 ns |
+| `stability` | 17 | 0.9 | 5 corners and 12 crossings |
+| `noise` | 22 | 0.4 | 5 corners, 5 runs of a planted fault and 12 crossings |
+| `input_stage` | 5 | 0.0 | 5 corners |
+| all benches | 300 | 43.7 | |
+
+The other 2.5 core-minutes are signoff itself, DRC, LVS, the extractions, the layout script and the tests. The same measurement of the design as it was before these counts were set (ffae49e, started 09:38 UTC on the same machine, with other simulations running beside it) took 94.8 core-minutes and 1027 s. The note "Run time" in `doc/` gives what each change saved and how far it moved the figures.
 
 Longer design targets, not run by CI:
 
@@ -97,7 +119,8 @@ Longer design targets, not run by CI:
 | `make attenuator-corners` | the attenuator alone between 50-ohm ends at the five corners |
 | `make compare-switch` | one drawn bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist, both states, five corners |
 | `make compare-attenuator` | the attenuator into the input stage, schematic against extracted, five corners |
-| `make datasheet RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff`, with RUN naming that run; it needs matplotlib, which CI does not install |
+| `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), about 42 core-minutes |
+| `make datasheet RUN="..." RC_RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff` and the last `make rc-check` left in `build/rc`, with RUN and RC_RUN naming those runs; it needs matplotlib, which CI does not install |
 
 ## Layout of the repository
 
@@ -106,7 +129,7 @@ Longer design targets, not run by CI:
 | `circuits/` | one hand-written SPICE subcircuit a block, `vga.spice`, the top, and `vga_bypass_switch.spice`, the switch of the comparison |
 | `layout/` | `vga_core.py`, the layout script, `merge_fingers.py`, which merges the extracted fingers, and `plot.py` |
 | `model/` | the cascade model: `cascade.py`, the two-port and cascade formulas, `vga.py`, the amplifier's cascade, `blocks.py`, the block simulations, `bench.py`, the command bench, and `fixtures/`, each block's surroundings |
-| `benches/` | plain ngspice decks, one a bench, `vga.common.toml` with the cells and benches that the configurations share, and `post.py` and `measure.py` for the figures that need arithmetic |
-| `signoff/` | `vga.toml` (every locked row), `vga_crossed.toml`, `vga_attenuator.toml`, `vga_input_stage.toml`, the locked `vga.limits.toml`, `compare/` for the switch comparison, and `pending` |
+| `benches/` | plain ngspice decks, one a bench, `vga.benches.toml` with the benches and `vga.common.toml` with the cells that the configurations share, `post.py` and `measure.py` for the figures that need arithmetic, and `cost.py`, which sums each bench's runs and core-minutes |
+| `signoff/` | `vga.toml` (every locked row), `vga_crossed.toml`, `vga_attenuator.toml`, `vga_input_stage.toml`, the locked `vga.limits.toml`, `compare/` for the switch comparison, `rc/` for the wire-resistance cross-check, and `pending` |
 | `tests/` | tests of the measurement code, the model, the datasheet's arithmetic, the finger merge and the kit's rppd noise, and the planted faults in `faults/` |
 | `doc/` | the datasheet and its generator and template (`datasheet.md`, `datasheet.py`, `datasheet.in.md`), design notes, the design review table and the notes on design failures |

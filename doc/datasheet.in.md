@@ -91,7 +91,7 @@ The band edges where the differential gain falls 3 dB under its value at 1 GHz, 
 
 ## Gain settling
 
-From the `function` bench: the whole IP powers up at code 7 with a -40 dBm tone, then the code steps to 0. The settling time runs from the code edge until the gain, measured over four periods at a time, stays within 0.1 dB of its final value.
+From the `function` bench. The whole IP first powers up at code 7 with no signal, its supply and reference ramped over 1 us, and the bias settling time runs from the end of the ramp until both of the input stage's collectors stay within 1 mV of their settled level. A second run starts from that settled bias with a -40 dBm tone, reads the gain at code 7, and steps the code to 0 and back. The settling time runs from the code edge until the gain, measured over four periods at a time, stays within 0.1 dB of its final value.
 
 @SETTLING@
 
@@ -100,6 +100,12 @@ From the `function` bench: the whole IP powers up at code 7 with a -40 dBm tone,
 The largest input, as the available power of one half's source, at which every HBT stays at or under 1.5 V collector-emitter, from the `p1db` bench's level sweep. Where no HBT reaches 1.5 V within the sweep, the table gives the sweep's top. The smallest of these is the largest input that the IP takes, because beyond it an HBT passes the specification's 1.5 V.
 
 @HEADROOM@
+
+## Wire resistance
+
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure below is from @RC_RUN@ and stands beside the signed figure of the same corner.
+
+@RC@
 
 ## Crossed corners
 
@@ -119,6 +125,6 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 ## Limits of this datasheet
 
-- Figures are from simulation only. Wire resistance is not extracted, and the output stage and the mirror are not drawn.
+- Figures are from simulation only. The signed rows extract no wire resistance (see "Wire resistance" for its effect), and the output stage and the mirror are not drawn.
 - The HBTs' self-heating is on in every bench.
 - The mismatch rows draw 30 samples each, so a 3-sigma figure has a spread of its own of about 13%.

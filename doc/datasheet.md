@@ -4,7 +4,7 @@
 
 The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical it gives 20.7 dB at code 0 with a noise figure of 4.2 dB, and draws 70 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
 
-Every figure below comes from one run, make check of 2026-12-20, started 04:59 UTC, unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
+Every figure below comes from one run, make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
 
 | Source | Meaning |
 |---|---|
@@ -53,23 +53,23 @@ Every row of the specification and the project's own rows, at the worst of the f
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.96 dB | slow_hot | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.219 dB | fast_cold, 3sigma of 30 samples | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | -9.521 mV | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.677 dBm | slow_cold | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1446 dB | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 70.38 mW | typical | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.194 V | fast_cold | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.67 dB | typical | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.83 dB | slow_hot | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.53 | fast_cold | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 1.966e-05 dB | fast_cold | model | make check of 2026-12-20, started 04:59 UTC |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.359 V | fast_cold | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.294 V | fast_cold | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.55 dBm | slow_hot | model | make check of 2026-12-20, started 04:59 UTC |
-| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.57 dB | slow_cold | model | make check of 2026-12-20, started 04:59 UTC |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.96 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.219 dB | fast_cold, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | -9.521 mV | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.682 dBm | slow_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1446 dB | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 70.38 mW | typical | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.194 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.67 dB | typical | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.83 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.53 | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 1.966e-05 dB | fast_cold | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.359 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.295 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.55 dBm | slow_hot | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.56 dB | slow_cold | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
 
 ![Gain against code](img/gain_vs_code.png)
 
@@ -87,11 +87,11 @@ The receiver's budget uses a 1 MHz noise bandwidth and 10 dB of required SNR, so
 
 | Corner | NF, model (dB) | NF, transistors (dB) | P1dB code 7, model (dBm) | P1dB code 7, transistors (dBm) | Sensitivity (dBm) | Dynamic range (dB) | Over the fixed amplifier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 4.23 | 4.23 | -1.15 | -1.02 | -99.8 | 98.6 | 22.0 |
-| slow_cold | 3.45 | 3.45 | -2.98 | -2.68 | -100.5 | 97.6 | 21.0 |
-| slow_hot | 5.45 | 5.45 | -0.55 | -0.30 | -98.5 | 98.0 | 21.4 |
-| fast_cold | 3.06 | 3.06 | -1.33 | -1.22 | -100.9 | 99.6 | 23.0 |
-| fast_hot | 4.84 | 4.84 | 0.81 | 0.76 | -99.2 | 100.0 | 23.4 |
+| typical | 4.23 | 4.23 | -1.17 | -1.03 | -99.8 | 98.6 | 22.0 |
+| slow_cold | 3.45 | 3.45 | -2.99 | -2.68 | -100.5 | 97.6 | 21.0 |
+| slow_hot | 5.45 | 5.45 | -0.56 | -0.30 | -98.5 | 98.0 | 21.4 |
+| fast_cold | 3.06 | 3.06 | -1.35 | -1.23 | -100.9 | 99.6 | 23.0 |
+| fast_hot | 4.84 | 4.84 | 0.80 | 0.75 | -99.2 | 100.0 | 23.4 |
 
 The model composes the attenuator at each code, the input stage and the output stage as differential two-ports at 1 GHz, each simulated with its bias at the run's corner. Gain is the chain-matrix cascade between 50-ohm ends. The noise figure is the Friis cascade of each block's noise factor, simulated behind the output impedance of what precedes it. Compression is the cascaded input P1dB of the two stages, each swept between its real source and load. The attenuator is swept too, from -20 dBm to 10 dB above the stages' point. Where its gain falls by 1 dB within that sweep, its point joins the cascade. Otherwise the cascade takes it as linear, and the table below gives its gain change at the top of the sweep. The offset is three standard deviations of 30 separate copies of the output stage, each with its own mirror, under the kit's mismatch models. The input stage's offset does not reach the output, because the output stage is AC-coupled.
 
@@ -99,11 +99,11 @@ Model against transistors, beyond the gain that the agreement row holds:
 
 | Corner | Largest gain difference (dB) | P1dB code 0, model (dBm) | P1dB code 0, transistors (dBm) | Attenuator's gain change at its sweep's top, code 7 (dB) | Offset of the output stage, model (mV, 3 sigma) |
 |---|---|---|---|---|---|
-| typical | 1.5e-05 | -22.14 | -22.30 | 0.43 | 7.1 |
-| slow_cold | 1.4e-05 | -24.00 | -23.99 | 0.61 | 6.2 |
-| slow_hot | 1.7e-05 | -21.56 | -21.88 | 0.07 | 7.5 |
-| fast_cold | 2e-05 | -22.30 | -22.37 | 0.55 | 6.0 |
-| fast_hot | 1.7e-05 | -20.17 | -20.53 | 0.13 | 8.1 |
+| typical | 1.5e-05 | -22.16 | -22.31 | 0.43 | 7.1 |
+| slow_cold | 1.4e-05 | -24.01 | -23.99 | 0.61 | 6.2 |
+| slow_hot | 1.7e-05 | -21.57 | -21.88 | 0.07 | 7.5 |
+| fast_cold | 2e-05 | -22.33 | -22.39 | 0.54 | 6.0 |
+| fast_hot | 1.7e-05 | -20.19 | -20.54 | 0.13 | 8.1 |
 
 The whole IP's output offset from the transistors is the `offset` row above (typical, 30 samples).
 
@@ -135,15 +135,15 @@ The band edges where the differential gain falls 3 dB under its value at 1 GHz, 
 
 ## Gain settling
 
-From the `function` bench: the whole IP powers up at code 7 with a -40 dBm tone, then the code steps to 0. The settling time runs from the code edge until the gain, measured over four periods at a time, stays within 0.1 dB of its final value.
+From the `function` bench. The whole IP first powers up at code 7 with no signal, its supply and reference ramped over 1 us, and the bias settling time runs from the end of the ramp until both of the input stage's collectors stay within 1 mV of their settled level. A second run starts from that settled bias with a -40 dBm tone, reads the gain at code 7, and steps the code to 0 and back. The settling time runs from the code edge until the gain, measured over four periods at a time, stays within 0.1 dB of its final value.
 
-| Corner | Gain at code 7 (dB) | Gain at code 0 (dB) | Settling to 0.1 dB (ns) |
-|---|---|---|---|
-| typical | -0.27 | 20.67 | 232 |
-| slow_cold | 0.83 | 21.83 | 264 |
-| slow_hot | -2.15 | 18.83 | 288 |
-| fast_cold | 1.13 | 22.04 | 192 |
-| fast_hot | -1.26 | 19.66 | 232 |
+| Corner | Bias settled after the ramp (ns) | Gain at code 7 (dB) | Gain at code 0 (dB) | Settling to 0.1 dB (ns) |
+|---|---|---|---|---|
+| typical | 889 | -0.26 | 20.67 | 228 |
+| slow_cold | 1203 | 0.88 | 21.83 | 248 |
+| slow_hot | 942 | -2.12 | 18.83 | 288 |
+| fast_cold | 759 | 1.13 | 22.04 | 192 |
+| fast_hot | 678 | -1.26 | 19.65 | 228 |
 
 ## Headroom
 
@@ -151,11 +151,25 @@ The largest input, as the available power of one half's source, at which every H
 
 | Corner | code 0, highest Vce in the sweep (V) | code 0, largest input (dBm) | code 7, highest Vce in the sweep (V) | code 7, largest input (dBm) |
 |---|---|---|---|---|
-| typical | 1.270 | above -14.0 | 1.281 | above 6.0 |
+| typical | 1.270 | above -14.0 | 1.280 | above 6.0 |
 | slow_cold | 1.163 | above -14.0 | 1.178 | above 6.0 |
-| slow_hot | 1.076 | above -14.0 | 1.051 | above 6.0 |
-| fast_cold | 1.511 | -14.5 | 1.518 | 5.2 |
+| slow_hot | 1.076 | above -14.0 | 1.050 | above 6.0 |
+| fast_cold | 1.511 | -14.5 | 1.518 | 5.3 |
 | fast_hot | 1.380 | above -14.0 | 1.386 | above 6.0 |
+
+## Wire resistance
+
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure below is from make rc-check of 2026-12-20 (started 09:58 UTC) and stands beside the signed figure of the same corner.
+
+| Row | Where | Limit | Signed | With wire resistance | Margin with wire resistance |
+|---|---|---|---|---|---|
+| `gain` | fast_cold | at least 16.6 dB | 22.07 dB | 22.21 dB | 5.612 dB |
+| `gain` | slow_hot | at least 16.6 dB | 18.96 dB | 19.04 dB | 2.442 dB |
+| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | 0.219 dB | 0.2027 dB | 0.09729 dB |
+| `step_error` | slow_hot, 3sigma of 30 samples | at most 0.3 dB | 0.171 dB | 0.09896 dB | 0.201 dB |
+| `noise_figure` | slow_hot | at most 5.9 dB | 5.453 dB | 5.595 dB | 0.3047 dB |
+| `imbalance` | fast_cold, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1326 dB | 0.3674 dB |
+| `imbalance` | slow_hot, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1273 dB | 0.3727 dB |
 
 ## Crossed corners
 
@@ -163,13 +177,13 @@ The largest input, as the available power of one half's source, at which every H
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.49 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1174 dB | slow_passives_fast_hot_2v3 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.356 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.043 dBm | slow_passives_fast_cold_2v7 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 1.136 V | mos_fs_cold_2v7 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.395 V | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20, started 04:59 UTC |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.539 | fast_cold_2v3 | core extracted | make check of 2026-12-20, started 04:59 UTC |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.49 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1174 dB | slow_passives_fast_hot_2v3 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.356 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.051 dBm | slow_passives_fast_cold_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 1.136 V | mos_fs_cold_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.395 V | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.539 | fast_cold_2v3 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
 
 ## Drawn cells
 
@@ -177,11 +191,11 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1602 dB | slow_cold | extracted | make check of 2026-12-20, started 04:59 UTC |
+| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1602 dB | slow_cold | extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.97 dB | slow_hot | extracted | make check of 2026-12-20, started 04:59 UTC |
+| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.97 dB | slow_hot | extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
 
 ![vga_attenuator](img/vga_attenuator.png)
 
@@ -189,6 +203,6 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 ## Limits of this datasheet
 
-- Figures are from simulation only. Wire resistance is not extracted, and the output stage and the mirror are not drawn.
+- Figures are from simulation only. The signed rows extract no wire resistance (see "Wire resistance" for its effect), and the output stage and the mirror are not drawn.
 - The HBTs' self-heating is on in every bench.
 - The mismatch rows draw 30 samples each, so a 3-sigma figure has a spread of its own of about 13%.
