@@ -95,22 +95,22 @@ make check
 
 ### Run time
 
-CI may run on a machine of 2 cores within two hours, so a whole `make check` is held to 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock. A clean clone of 103ba76 ran `/usr/bin/time make check` in 542 s on 8 cores on 2026-12-20 (started 10:06 UTC) and took 46.2 core-minutes (2727 s user, 44 s system). The table gives each bench's share of that run, summed over the four configurations and the planted faults from the time that each run's folder was being written, which is its CPU time because every run is one single-threaded process.
+CI may run on a machine of 2 cores within two hours, so a whole `make check` is held to 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock. A clean clone of 5e9770c ran `.ci/run` with an empty HOME on 8 cores on 2026-12-20 (started 10:21 UTC), and its `make check` took 49.8 core-minutes (2942 s user, 46 s system) and 571 s. The table gives each bench's share of that run, summed over the four configurations and the planted faults from the time that each run's folder was being written, which is its CPU time because every run is one single-threaded process.
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `ac` | 172 | 14.7 | 5 corners, 150 mismatch samples, 5 runs of a planted fault and 12 crossings; 8 codes a run, stepped with `alter` in one parsed netlist |
-| `p1db` | 17 | 10.3 | 5 corners and 12 crossings; codes 7 and 0, 9 levels each (the small-signal level and the 8 around the compression), 10 ns at 20 ps |
-| `function` | 5 | 7.9 | 5 corners; a power-up run of 6 us whose steps may grow to 10 ns, then a tone run of 1.1 us at 50 ps |
-| `model` | 5 | 6.1 | 5 corners; compression sweeps of 10 levels a stage and 4 for the attenuator, at 20 ps |
+| `ac` | 172 | 16.1 | 5 corners, 150 mismatch samples, 5 runs of a planted fault and 12 crossings; 8 codes a run, stepped with `alter` in one parsed netlist |
+| `p1db` | 17 | 10.9 | 5 corners and 12 crossings; codes 7 and 0, 9 levels each (the small-signal level and the 8 around the compression), 10 ns at 20 ps |
+| `function` | 5 | 8.8 | 5 corners; a power-up run of 6 us whose steps may grow to 10 ns, then a tone run of 1.1 us at 50 ps |
+| `model` | 5 | 6.6 | 5 corners; compression sweeps of 10 levels a stage and 4 for the attenuator, at 20 ps |
+| `dc` | 47 | 1.7 | 5 corners, 30 mismatch samples and 12 crossings; 4 us whose steps may grow to 10 ns |
 | `attenuator_loaded` | 10 | 1.7 | 5 corners and 5 runs of the layout fault |
-| `dc` | 47 | 1.6 | 5 corners, 30 mismatch samples and 12 crossings; 4 us whose steps may grow to 10 ns |
 | `stability` | 17 | 0.9 | 5 corners and 12 crossings |
 | `noise` | 22 | 0.4 | 5 corners, 5 runs of a planted fault and 12 crossings |
-| `input_stage` | 5 | 0.0 | 5 corners |
-| all benches | 300 | 43.7 | |
+| `input_stage` | 5 | 0.1 | 5 corners |
+| all benches | 300 | 47.2 | |
 
-The other 2.5 core-minutes are signoff itself, DRC, LVS, the extractions, the layout script and the tests. The same measurement of the design as it was before these counts were set (ffae49e, started 09:38 UTC on the same machine, with other simulations running beside it) took 94.8 core-minutes and 1027 s. The note "Run time" in `doc/` gives what each change saved and how far it moved the figures.
+The other 2.6 core-minutes are signoff itself, DRC, LVS, the extractions, the layout script and the tests. The figures of this README are from a `make check` of 103ba76, which has the same benches and circuits (started 10:06 UTC), and took 46.2 core-minutes. The same measurement of the design as it was before these counts were set (ffae49e, started 09:38 UTC on the same machine, with other simulations running beside it) took 94.8 core-minutes and 1027 s. The note "Run time" in `doc/` gives what each change saved and how far it moved the figures.
 
 Longer design targets, not run by CI:
 

@@ -19,7 +19,7 @@ The per-run times of that table include the waits for the other simulations, so 
 
 ## What was changed
 
-Each change was first run on one bench at one corner and compared with the landed bench. The whole `make check` was then run on a clean clone of 103ba76 (started 10:06 UTC), which took 46.2 core-minutes and 542 s and ended in `SIGNOFF PASS` on all four configurations. Its table is in the README.
+Each change was first run on one bench at one corner and compared with the landed bench. The whole `make check` was then run on a clean clone of 103ba76 (started 10:06 UTC), which took 46.2 core-minutes and 542 s and ended in `SIGNOFF PASS` on all four configurations. A clean-clone `.ci/run` of 5e9770c, with the same benches and circuits, took 49.8 core-minutes and 571 s (started 10:21 UTC), and its table is in the README.
 
 - **`ac`.** The code pins are stepped with `alter` on their sources, so the netlist is parsed once for the eight codes instead of being reset for each. The eight output files at typical were identical to the bit. One run at typical went from 2.5 to 1.4 s of ngspice, and the bench from 21.3 to 14.7 core-minutes.
 - **`p1db`.** Each code runs the small-signal level and the eight levels around its compression (levels 0 and 8 to 15 of the 2 dB grid) instead of all sixteen, and the step is 20 ps instead of 10 ps. The skipped levels lie at least 5 dB under the 1 dB point at every locked corner and crossing. The post script fails if the 1 dB crossing falls between two levels more than 2.5 dB apart, so a design whose compression moves into the skipped levels fails the run instead of being interpolated across the gap. At typical the P1dB moved from -1.0222 to -1.0312 dBm at code 7 and from -22.3031 to -22.3094 dBm at code 0, and the peak Vce from 1.1558 to 1.1554 V (`signoff sim signoff/vga.toml p1db --corner typical`). In `make check` the worst P1dB moved from -2.677 to -2.682 dBm (slow_cold), that of the crossings from -3.043 to -3.051 dBm, and the peak Vce under signal from 1.3594 to 1.3590 V. The bench fell from 35.8 to 10.3 core-minutes.
