@@ -63,18 +63,18 @@ def values(path):
     return found
 
 
+def margin(value, low=None, high=None):
+    """Distance of a value inside its nearer bound, negative outside it."""
+    return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+
 def worst(entries, low=None, high=None):
     """The entry with the least margin to its bounds, first on a tie."""
     if not entries:
         raise MeasureError("no values to pick a worst from")
     if low is None and high is None:
         raise MeasureError("a row needs a bound to have a worst")
-
-    def margin(entry):
-        value = entry[1]
-        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
-
-    return min(entries, key=margin)
+    return min(entries, key=lambda entry: margin(entry[1], low, high))
 
 
 def printed(path, names):
@@ -174,10 +174,9 @@ def rc_table(config, signed, rc_folders):
         for corner in dict.fromkeys(where.split(",")[0] for where, _, _ in found[name]):
             rc_where, rc_value, _ = worst([entry for entry in found[name] if entry[0].split(",")[0] == corner], low, high)
             same = [entry for entry in signed.get(name, []) if entry[0] == rc_where]
-            margin = min(rc_value - low if low is not None else math.inf, high - rc_value if high is not None else math.inf)
             lines.append([f"`{name}`", rc_where, limit_text(low, high, unit),
                           f"{worst(same, low, high)[1]:.4g}{unit}" if same else "not run there",
-                          f"{rc_value:.4g}{unit}", f"{margin:.4g}{unit}"])
+                          f"{rc_value:.4g}{unit}", f"{margin(rc_value, low, high):.4g}{unit}"])
     if not lines:
         raise MeasureError("the wire-resistance runs hold no value of any row")
     return table(["Row", "Where", "Limit", "Signed", "With wire resistance", "Margin with wire resistance"], lines)
