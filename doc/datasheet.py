@@ -141,8 +141,8 @@ def table(header, lines):
 def row_table(config, folder, run):
     found, lines = values(folder / "values.csv"), []
     for row in rows(config):
-        name, low, high = row["name"], row.get("min"), row.get("max")
-        unit = f" {row['unit']}" if row.get("unit") else ""
+        name = row["name"]
+        low, high, unit = bounds(row)
         limit = limit_text(low, high, unit)
         if name not in found:
             raise MeasureError(f"{folder / 'values.csv'} has no value of row {name}")
@@ -151,6 +151,11 @@ def row_table(config, folder, run):
         kind = " (stretch, gates nothing)" if row.get("stretch") else ""
         lines.append([f"`{name}`: {row['about']}{kind}", limit, f"{value:.4g}{unit}", where, source, run])
     return table(["Row", "Limit", "Worst", "Where", "Source", "Run"], lines)
+
+
+def bounds(row):
+    """A row's lower and upper limit, either of them None, and its unit as printed after a number."""
+    return row.get("min"), row.get("max"), f" {row['unit']}" if row.get("unit") else ""
 
 
 def limit_text(low, high, unit):
@@ -168,9 +173,7 @@ def rc_table(config, signed, rc_folders):
             found.setdefault(name, []).extend(entries)
     lines = []
     for name in (name for name in limits if name in found):
-        row = limits[name]
-        low, high = row.get("min"), row.get("max")
-        unit = f" {row['unit']}" if row.get("unit") else ""
+        low, high, unit = bounds(limits[name])
         for corner in dict.fromkeys(where.split(",")[0] for where, _, _ in found[name]):
             rc_where, rc_value, _ = worst([entry for entry in found[name] if entry[0].split(",")[0] == corner], low, high)
             same = [entry for entry in signed.get(name, []) if entry[0] == rc_where]
