@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise p1db dc stability function model
 CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
 
-.PHONY: check test layout signoff typical datasheet attenuator-corners compare-switch compare-attenuator hbt-nodes rc-check
+.PHONY: check test layout signoff typical datasheet attenuator-corners compare-switch compare-attenuator hbt-nodes rc-check overdrive-grid
 
 # Tests, then the whole sign-off of every configuration, then the open items
 check: test
@@ -16,12 +16,14 @@ check: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-# GDS of the drawn cells, from the layout script, and the attenuator's extraction with its fingers merged
+# GDS of the drawn cells, from the layout script, and their extractions with the switch fingers merged
 layout:
 	$(PYTHON_EXE) layout/vga_core.py
 	$(SIGNOFF) extract signoff/vga_attenuator.toml vga_attenuator
+	$(SIGNOFF) extract signoff/vga_input_stage.toml vga_input_stage
 	@mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/vga_attenuator.spice build/merged/vga_attenuator.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/vga_input_stage.spice build/merged/vga_input_stage.spice
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
@@ -60,3 +62,9 @@ rc-check: layout
 	$(SIGNOFF) sim signoff/rc/vga_rc.toml noise --corner slow_hot --samples 0 --out build/rc/noise || status=1; \
 	$(SIGNOFF) sim signoff/rc/vga_rc.toml ac --corner fast_cold,slow_hot -j 8 --out build/rc/ac || status=1; \
 	cat build/rc/noise/spec/table.md build/rc/ac/spec/table.md; exit $$status
+
+# A -10 dBm burst at every code and band frequency, five corners, with the gain's recovery after it. signoff's
+# figures of each run are kept in build/overdrive_grid.
+overdrive-grid: layout
+	@rm -rf build/overdrive_grid
+	$(SIGNOFF) sim signoff/vga.toml overdrive_grid --corner $(CORNERS) --samples 0 -j 5 --out build/overdrive_grid

@@ -16,6 +16,9 @@ cblockn outn ln 1u
 rloadp lp vss 50
 rloadn ln vss 50
 
+* KLU factors the matrix several times faster, most of all in the mismatch runs' operating points.
+.option klu
+
 .control
 set wr_vecnames
 

@@ -41,14 +41,14 @@ set wr_singlescale
 tran 1n 6u 0 10n
 wrdata powerup.txt all
 
-* TONE, CODE 7 TO 0 AT 200 NS, BACK TO 7 AT 800 NS
+* TONE, CODE 7 TO 0 AT 200 NS, BACK TO 7 AT 600 NS
 alterparam powered=1
 alterparam ramp=1n
 alterparam emf=6.32m
 alterparam edge=200n
-alterparam back=800n
+alterparam back=600n
 reset
-tran 50p 1.1u
+tran 50p 0.65u
 wrdata function.txt all
 .endc
 .end

@@ -7,6 +7,7 @@ VGA input stage alone, gain and input reflection at 1 GHz
 vground vss 0 0
 vsupply vdd 0 dc {vdd}
 iref vdd iref dc 1m
+venable enable vss dc {vdd}
 
 * SOURCES, 50 OHM A HALF IN ANTIPHASE
 vsp sp vss dc 0 ac 1
@@ -15,9 +16,18 @@ rsp sp atp 50
 rsn sn atn 50
 
 * STAGE WITH ITS NEXT STAGE AND ITS BIAS
-xinput atp atn s1p s1n vb1 vdd vss vga_input_stage
-xoutput s1p s1n outp outn vb2 vdd vss vga_output_stage
-xbias iref vb1 vb2 vdd vss vga_bias
+xinput atp atn s1p s1n vb1 awake boost vdd vss vga_input_stage
+xoutput s1p s1n outp outn vb2 awake vdd vss vga_output_stage
+xbias iref enable vb1 vb2 awake boost vdd vss vga_bias
+* Awake at the operating point, as in the harness
+.nodeset v(xbias.good_ref_b)=0 v(xbias.ref_ok)={vdd} v(xbias.good_b)=0 v(xbias.good)={vdd}
+.nodeset v(xbias.wake_delay)={vdd} v(xbias.awake_b)=0 v(awake)={vdd} v(xbias.sleep_delay)={vdd}
+.nodeset v(xbias.bias_off)=0 v(boost)=0 v(xinput.asleep)=0 v(xoutput.asleep)=0
+.nodeset v(xbias.drop1)=0.68 v(xbias.drop2)={vdd-0.85} v(xbias.pbias)={vdd-0.95} v(xbias.tail)=1.72 v(xbias.pin_half)=0.61
+.nodeset v(xbias.thresh_half)=0.56 v(xbias.xnandawake.mid)=0 v(xbias.xnandgood.mid)=0 v(xbias.xnorbias.mid)={vdd}
+.nodeset v(xbias.xnorboost.mid)={vdd} v(xbias.track)={vdd-0.03}
+.nodeset v(xinput.supply)={vdd-0.15} v(xinput.rail)={vdd-1.13} v(s1p)={vdd-1.66} v(s1n)={vdd-1.66}
+.nodeset v(xoutput.supply)={vdd-0.1} v(xoutput.rail)={vdd-1.0} v(outp)={vdd-1.45} v(outn)={vdd-1.45}
 
 * WIRE LOADS BETWEEN BLOCKS, AS IN THE TOP LEVEL
 xwatp atp vss cparasitic c=25f

@@ -194,6 +194,32 @@ def settling_time(times, levels, final, tolerance, event):
     return times[last + 1] - event
 
 
+def crossing_time(times, levels, threshold, start, stop, rising):
+    """First time between start and stop at which the level crosses the threshold upward (rising) or downward,
+    interpolated between the samples around it."""
+    times, levels = numpy.asarray(times, float), numpy.asarray(levels, float)
+    inside = numpy.nonzero((times >= start) & (times <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    above = levels[inside] > threshold
+    for index in range(1, len(inside)):
+        if above[index] != above[index - 1] and above[index] == rising:
+            low, high = inside[index - 1], inside[index]
+            share = (threshold - levels[low]) / (levels[high] - levels[low])
+            return times[low] + share * (times[high] - times[low])
+    edge = "rise" if rising else "fall"
+    raise MeasureError(f"the level does not {edge} through {threshold:g} between {start:g} and {stop:g} s")
+
+
+def mean_between(times, values, start, stop):
+    """Mean of the samples between start and stop, weighted by their time steps."""
+    times, values = numpy.asarray(times, float), numpy.asarray(values, float)
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return float(numpy.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
+
+
 # BAND
 
 def band_edges(frequencies, gains_db, reference, drop_db=3.0):

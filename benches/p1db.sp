@@ -26,16 +26,17 @@ rloadn ln vss 50
 .control
 set wr_vecnames
 set wr_singlescale
-* Level 0 is the small-signal reference. Levels 1 to 7 lie well inside the linear range at every corner and
-* are not run, so the post script checks that the 1 dB point falls between two levels 2 dB apart.
+* Level 0 is the small-signal reference. The 1 dB points lie between levels 10 and 13 at every corner, crossing
+* and reference, so the levels outside 9 to 14 are not run and the post script checks that the point falls
+* between two levels 2 dB apart.
 foreach code 7 0
   alterparam code=$code
-  foreach k 0 8 9 10 11 12 13 14 15
+  foreach k 0 9 10 11 12 13 14
     let dbm = -24 + 2 * $k - 20 * (7 - $code) / 7
     let emf = sqrt(0.4 * 10^(dbm / 10))
     alterparam emf=$&emf
     reset
-    tran 20p 10n
+    tran 25p 8n
     wrdata p1db{$code}-{$k}.txt all
   end
 end

@@ -175,6 +175,123 @@ def function(arguments):
     emit("vce_peak_v", max(measure.peak_difference(table, hbts.pairs())[0] for table in (powerup, columns)))
 
 
+def overdrive(arguments):
+    pairs, worst = hbts.pairs(), 0.0
+    for code in arguments.codes:
+        for frequency in arguments.frequencies:
+            columns = measure.read_table(folder() / f"overdrive{code}-{frequency}.txt")
+            peak = measure.peak_difference(columns, pairs)[0]
+            emit(f"vce{code}_{float(frequency) / 1e6:.0f}mhz_v", peak)
+            worst = max(worst, peak)
+    emit("vce_peak_v", worst)
+
+
+def overdrive_grid(arguments):
+    pairs, worst, slowest = hbts.pairs(), 0.0, 0.0
+    for frequency in arguments.frequencies:
+        hertz = float(frequency)
+        period = 1 / hertz
+        stop = arguments.onset + math.ceil(arguments.burst * hertz - 1e-6) * period
+        for code in arguments.codes:
+            columns = measure.read_table(folder() / f"grid{code}-{frequency}.txt")
+            times = measure.column(columns, "time")
+            emf = measure.column(columns, "v(tp)") - measure.column(columns, "v(tn)")
+            out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
+
+            def gain(start):
+                return measure.half_gain_db(measure.tone(times, out, hertz, start, start + 4 * period),
+                                            measure.tone(times, emf, hertz, start, start + 4 * period))
+
+            before = gain(arguments.onset - 4 * period)
+            starts = numpy.arange(stop, times[-1] - 4 * period, period)
+            levels = [gain(start) for start in starts]
+            recovery = measure.settling_time(starts + 4 * period, levels, before, SETTLED_DB, stop)
+            peak = measure.peak_difference(columns, pairs)[0]
+            label = f"{code}_{hertz / 1e6:.0f}mhz"
+            emit(f"vce{label}_v", peak)
+            emit(f"recovery{label}_ns", 1e9 * recovery)
+            worst, slowest = max(worst, peak), max(slowest, recovery)
+    emit("vce_peak_v", worst)
+    emit("recovery_ns", 1e9 * slowest)
+
+
+def reference_at(time, start, stop, begin, end):
+    """The reference on its ramp from begin at start to end at stop."""
+    if not start <= time <= stop:
+        raise MeasureError(f"{1e6 * time:.3f} us lies outside the ramp from {1e6 * start:g} to {1e6 * stop:g} us")
+    return begin + (end - begin) * (time - start) / (stop - start)
+
+
+def modes(arguments):
+    columns = measure.read_table(folder() / "modes.txt")
+    times = measure.column(columns, "time")
+    supply = -measure.column(columns, "i(vsupply)")
+    awake = measure.column(columns, "v(xdut.awake)")
+    half = float(measure.column(columns, "v(vdd)")[-1]) / 2
+    rise, fall = arguments.rise, arguments.fall
+
+    # supply current with the reference absent and with it forced, enable low; an IP that is awake in either
+    # window draws its whole current there, which the row then judges
+    currents = [measure.mean_between(times, supply, *window) for window in (arguments.absent, arguments.asleep)]
+    emit("powerdown_current_ua", 1e6 * max(currents))
+
+    # thresholds: the bias comes up when the detector decides, and the headers open as soon as it falls. A bias
+    # already up before the ramp woke at no reference, and headers that stay closed sleep only at none.
+    bias_off = measure.column(columns, "v(xdut.xbias.bias_off)")
+    if measure.mean_between(times, bias_off, *arguments.absent) < half:
+        emit("wake_threshold_ma", 0.0)
+    else:
+        woken = measure.crossing_time(times, bias_off, half, rise[0], rise[1], rising=False)
+        emit("wake_threshold_ma", 1e3 * reference_at(woken, *rise))
+    if min(awake[(times >= fall[0]) & (times <= fall[1])]) > half:
+        emit("sleep_threshold_ma", 0.0)
+    else:
+        slept = measure.crossing_time(times, awake, half, fall[0], fall[1], rising=False)
+        emit("sleep_threshold_ma", 1e3 * reference_at(slept, *fall))
+
+    # Vce with the reference absent, late, at both ends of its range and falling, then through power-down
+    pairs = hbts.pairs()
+    reference = (times < arguments.sleep) | (times >= fall[0])
+    powerdown = ~reference
+    vce = numpy.max([measure.column(columns, collector) - measure.column(columns, emitter)
+                     for collector, emitter in pairs], axis=0)
+    emit("vce_reference_v", float(numpy.max(vce[reference])))
+
+    emit("vce_powerdown_v", float(numpy.max(vce[powerdown])))
+
+
+def wake(arguments):
+    columns = measure.read_table(folder() / "wake.txt")
+    times = measure.column(columns, "time")
+    awake = measure.column(columns, "v(xdut.awake)")
+    if awake[-1] < 0.5 * max(awake):
+        raise MeasureError("the IP is not awake at the end of the wake-up run")
+    emf = measure.column(columns, "v(sp)") - measure.column(columns, "v(sn)")
+    out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
+    frequency, window = arguments.frequency, arguments.window
+
+    def gain(start):
+        return measure.half_gain_db(measure.tone(times, out, frequency, start, start + window),
+                                    measure.tone(times, emf, frequency, start, start + window))
+
+    # the gain at the end of the run is the final one, and must have stopped moving
+    end = times[-1] - window
+    final = gain(end)
+    if abs(gain(end - arguments.settled) - final) > arguments.drift:
+        raise MeasureError(f"the gain still moves by more than {arguments.drift} dB over the last "
+                           f"{1e9 * arguments.settled:.0f} ns of the wake-up run")
+    step = 4 / frequency
+    starts = numpy.arange(arguments.edge, end - step, step)
+    levels = [measure.half_gain_db(measure.tone(times, out, frequency, start, start + step),
+                                   measure.tone(times, emf, frequency, start, start + step)) for start in starts]
+    emit("wake_up_ns", 1e9 * measure.settling_time(starts + step, levels, final, SETTLED_DB, arguments.edge))
+    emit("gain_db", final)
+    emit("vce_peak_v", measure.peak_difference(columns, hbts.pairs())[0])
+
+    source_p, source_n, in_p, in_n = phasors(folder() / "asleep.txt", ["v(sp)", "v(sn)", "v(inp)", "v(inn)"])
+    emit("s11_powerdown_db", reflection_db(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench, from the files that its deck wrote in SIGNOFF_DIR.")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -191,6 +308,23 @@ def main(argv=None):
     benches.add_parser("stability").add_argument("--codes", nargs="+", type=int, default=[0, 7])
     option = benches.add_parser("function")
     for name in ("ramp", "hold", "edge", "measure", "window"):
+        option.add_argument(f"--{name}", type=float, required=True)
+    option = benches.add_parser("overdrive")
+    option.add_argument("--codes", nargs="+", type=int, required=True)
+    option.add_argument("--frequencies", nargs="+", required=True)
+    option = benches.add_parser("overdrive_grid")
+    option.add_argument("--codes", nargs="+", type=int, required=True)
+    option.add_argument("--frequencies", nargs="+", required=True)
+    option.add_argument("--onset", type=float, required=True)
+    option.add_argument("--burst", type=float, required=True)
+    option = benches.add_parser("modes")
+    for name in ("absent", "asleep"):
+        option.add_argument(f"--{name}", nargs=2, type=float, required=True, metavar=("START", "STOP"))
+    for name in ("rise", "fall"):
+        option.add_argument(f"--{name}", nargs=4, type=float, required=True, metavar=("START", "STOP", "FROM", "TO"))
+    option.add_argument("--sleep", type=float, required=True)
+    option = benches.add_parser("wake")
+    for name in ("edge", "frequency", "window", "settled", "drift"):
         option.add_argument(f"--{name}", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:

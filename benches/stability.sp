@@ -12,6 +12,9 @@ cblockn outn port4 1u
 vport3 port3 vss dc 0 ac 1 portnum 3 z0 50
 vport4 port4 vss dc 0 ac 1 portnum 4 z0 50
 
+* KLU factors the matrix several times faster, most of all in the mismatch runs' operating points.
+.option klu
+
 .control
 set wr_vecnames
 foreach k 0 7

@@ -1,9 +1,9 @@
 .subckt vga_attenuator inp inn atp atn code0 code1 code2 vdd vss
 
 * CODE PINS
-xrpd0 code0 vss vss rppd w=0.5u l=96u b=0 ; 50k, open pin reads 0
-xrpd1 code1 vss vss rppd w=0.5u l=96u b=0 ; 50k, open pin reads 0
-xrpd2 code2 vss vss rppd w=0.5u l=96u b=0 ; 50k, open pin reads 0
+xrpd0 code0 vss vss rhigh w=0.5u l=53.5u b=9 ; 1.6 Mohm, open pin reads 0
+xrpd1 code1 vss vss rhigh w=0.5u l=53.5u b=9 ; 1.6 Mohm, open pin reads 0
+xrpd2 code2 vss vss rhigh w=0.5u l=53.5u b=9 ; 1.6 Mohm, open pin reads 0
 
 * GATE DRIVE
 * The bypass and compensation lines get their own rise and fall resistors so that the

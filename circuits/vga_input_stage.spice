@@ -1,4 +1,4 @@
-.subckt vga_input_stage atp atn s1p s1n vb1 vdd vss
+.subckt vga_input_stage atp atn s1p s1n vb1 awake boost vdd vss
 
 * POSITIVE HALF
 xcinp1 atp base_p cap_cmim w=75u l=75u ; 34 pF block in four, -j4.7 ohm at 1 GHz
@@ -73,8 +73,25 @@ xcfn fb_n base_n cap_cmim w=36.5u l=36.5u ; 2 pF DC block
 xccn s1n vss cap_cmim w=14.1u l=14.1u ; 0.3 pF, balances input resistance over the corners
 
 * COLLECTOR RAIL
-xrr vdd rail vss rppd w=20u l=8.92u b=0 ; 118 ohm, takes the rest of the headroom
+* The header's 17 ohm is part of the rail resistance. The rail sits 0.15 V lower at the fast corners than the
+* no-signal headroom needs, because a half cut off by a large input swings its collector up to the rail.
+xmhead supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=40 ; 12 to 24 ohm over the corners
+xrr supply rail vss rppd w=20u l=9.45u b=0 ; 125 ohm
 xcr1 rail vss cap_cmim w=75u l=75u ; largest device, two for 17 pF
 xcr2 rail vss cap_cmim w=75u l=75u
+
+* POWER-DOWN
+* The rail is held at vss while the header is open, so that no collector is pulled to the supply.
+xmwakep asleep awake vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 ; weak, so this header opens after the output stage's
+xmwaken asleep awake vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* The hold is weak. While the bias comes up before the header closes, the collectors' junctions then lift the rail
+* instead of drawing base current, so the bases settle to their own level.
+xmhold rail asleep vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ; about 150 kohm
+
+* BASE FEED BYPASS
+* Shorts the base feeds while the bias comes up before the header closes, so the bases reach vb1 in tens of
+* nanoseconds instead of the feed's hundreds.
+xmboostp vb1 boost base_p vss sg13_hv_nmos w=10u l=0.45u ng=1
+xmboostn vb1 boost base_n vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 .ends vga_input_stage

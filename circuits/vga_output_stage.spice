@@ -1,4 +1,4 @@
-.subckt vga_output_stage s1p s1n outp outn vb2 vdd vss
+.subckt vga_output_stage s1p s1n outp outn vb2 awake vdd vss
 
 * INTERSTAGE COUPLING
 xcinp s1p couplep cap_cmim w=52u l=52u   ; 4 pF, 40 ohm at 1 GHz
@@ -49,9 +49,18 @@ xcbypass2 tapp tapn cap_cmim w=75u l=75u
 * BACK-TERMINATION AND RAIL
 xrtermp rail outp vss rppd w=60u l=11.27u b=0   ; 50 ohm, wide for 0.1% matching
 xrtermn rail outn vss rppd w=60u l=11.27u b=0
-xrrail vdd rail vss rppd w=40u l=8.04u b=0      ; 54 ohm, Vce 1.0 V at the fast corners and 0.74 V at slow_cold
+xmhead supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=120 ; 5.6 ohm, part of the rail resistance
+xrrail supply rail vss rppd w=40u l=8.0u b=0    ; 53.5 ohm, about 0.1 V lower than the no-signal headroom needs, for overdrive
 xcrail1 rail vss cap_cmim w=75u l=75u           ; 17 pF in all
 xcrail2 rail vss cap_cmim w=75u l=75u
+
+* POWER-DOWN
+* The header opens and the rail is pulled down within a few nanoseconds, before the input stage's collectors
+* fall. That fall reaches these bases through the interstage blocks and cuts the HBTs off, which with the rail
+* still charged would put the rail across them.
+xmwakep asleep awake vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
+xmwaken asleep awake vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+xmhold rail asleep vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2   ; 86 ohm against the 17 pF rail
 
 * WIRE LOADS
 xwbasep basep vss cparasitic c=30f

@@ -20,11 +20,12 @@ CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CODES = 8
 SOURCE_OHMS = 50.0
 VCE_LIMIT_V = 1.5
-P1DB_LEVELS = (0,) + tuple(range(8, 16))
+P1DB_LEVELS = (0,) + tuple(range(9, 15))
 P1DB_SETTLE = 4e-9
 FREQUENCY = 1e9
-CONFIGS = {"vga": "signoff/vga.toml", "vga_crossed": "signoff/vga_crossed.toml",
+CONFIGS = {"vga": "signoff/vga.toml", "vga_crossed": "signoff/vga_crossed.toml", "vga_reference": "signoff/vga_reference.toml",
            "vga_attenuator": "signoff/vga_attenuator.toml", "vga_input_stage": "signoff/vga_input_stage.toml"}
+OVERDRIVE_CASES = [(code, megahertz) for code in (0, 7) for megahertz in (250, 1000)]
 TEMPLATE = ROOT / "doc" / "datasheet.in.md"
 SOURCES = {"model": "model", "layout": "extracted", "schematic": "core extracted"}
 
@@ -263,6 +264,12 @@ def gather(build):
         entry["model"] = printed(spec / "model" / corner / "command.log",
                                  ["gain_error_db", "nf_db", "p1db7_dbm", "p1db0_dbm", "offset_mv", "sensitivity_dbm",
                                   "dynamic_range_db", "attenuator7_gain_change_db"])
+        entry["modes"] = printed(spec / "modes" / corner / "post.log",
+                                 ["wake_threshold_ma", "sleep_threshold_ma", "powerdown_current_ua", "vce_reference_v",
+                                  "vce_powerdown_v"])
+        entry["wake"] = printed(spec / "wake" / corner / "post.log", ["wake_up_ns", "s11_powerdown_db"])
+        entry["overdrive"] = printed(spec / "overdrive" / corner / "post.log",
+                                     [f"vce{code}_{megahertz}mhz_v" for code, megahertz in OVERDRIVE_CASES])
         entry["compression"] = {code: compression_curve(spec / "p1db" / corner, code, pairs) for code in (0, 7)}
         entry["response"] = {code: frequency_response(spec / "stability" / corner, code) for code in (0, 7)}
         data[corner] = entry
@@ -280,6 +287,20 @@ def sections(data, build, run, rc, rc_run):
     filled["CELL_ROWS"] = "\n\n".join(row_table(CONFIGS[name], build / name / "spec", run)
                                       for name in ("vga_attenuator", "vga_input_stage"))
     filled["CROSSED_ROWS"] = row_table(CONFIGS["vga_crossed"], build / "vga_crossed" / "spec", run)
+    filled["REFERENCE_ROWS"] = row_table(CONFIGS["vga_reference"], build / "vga_reference" / "spec", run)
+
+    filled["POWERDOWN"] = table(
+        ["Corner", "Wakes at (mA)", "Sleeps at (mA)", "Power-down current (uA)", "Highest Vce, reference (V)",
+         "Highest Vce, power-down (V)", "Wake-up (ns)", "Input reflection asleep (dB)"],
+        [[corner, number(entry["modes"]["wake_threshold_ma"], 3), number(entry["modes"]["sleep_threshold_ma"], 3),
+          number(entry["modes"]["powerdown_current_ua"], 1), number(entry["modes"]["vce_reference_v"], 3),
+          number(entry["modes"]["vce_powerdown_v"], 3), number(entry["wake"]["wake_up_ns"], 0),
+          number(entry["wake"]["s11_powerdown_db"], 1)] for corner, entry in data.items()])
+
+    filled["OVERDRIVE"] = table(
+        ["Corner"] + [f"code {code}, {megahertz} MHz (V)" for code, megahertz in OVERDRIVE_CASES],
+        [[corner] + [number(entry["overdrive"][f"vce{code}_{megahertz}mhz_v"], 3) for code, megahertz in OVERDRIVE_CASES]
+         for corner, entry in data.items()])
     filled["RC"] = rc_table(CONFIGS["vga"], signed, [rc / "noise" / "spec", rc / "ac" / "spec"])
 
     filled["RECEIVER"] = table(

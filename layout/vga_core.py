@@ -37,7 +37,7 @@ DRIVES = [  # rppd lengths at w = 0.5 um
 FEED_WIDTH = 0.5
 GATE_FEED = 38.2            # bypass and arm gates
 MIDPOINT_FEED = 76.8        # each half's feed of a midpoint gate
-PULL_DOWN = 96.0
+PULL_DOWN = {"w": "0.5u", "l": "53.5u", "b": "9"}    # rhigh, 1.6 Mohm
 HOLDS = {"n0": (1.0, 7.43), "n1": (0.5, 19.0), "n2": (0.5, 19.0), "at": (1.0, 7.43)}   # w, l to vss
 INPUT_CAP = 75.0
 INPUT_CAPS = 4
@@ -52,7 +52,12 @@ STAGE_SIZES = {
     "load": {"w": "4u", "l": "1.76u"},            # 125 ohm
     "feedback": {"w": "1.35u", "l": "2.16u"},     # 445 ohm
     "base_feed": {"w": "2u", "l": "11.41u"},      # 1.5 kohm from vb1
-    "rail": {"w": "20u", "l": "8.92u"},           # 118 ohm from vdd, shared
+    "rail": {"w": "20u", "l": "9.45u"},           # 125 ohm from the header, shared
+    "header": {"w": "10u", "l": "0.45u", "m": 40},  # PMOS, m fingers of w in one row
+    "wake_p": {"w": "0.5u", "l": "0.45u", "ng": "1"},
+    "wake_n": {"w": "1u", "l": "0.45u", "ng": "1"},
+    "hold": {"w": "0.5u", "l": "20u", "ng": "1"},     # weak, about 150 kohm
+    "boost": {"w": "10u", "l": "0.45u", "ng": "1"},   # across each base feed
     "input_cap": {"w": "75u", "l": "75u"},
     "feedback_cap": {"w": "36.5u", "l": "36.5u"},
     "collector_cap": {"w": "14.1u", "l": "14.1u"},
@@ -67,6 +72,8 @@ STAGE_BUS = 3.0           # collector and base buses
 STAGE_RING = 1.0          # ptap ring
 STAGE_CAP_GAP = 2.0       # between MIM plates
 STAGE_RISER = 2.0         # collector riser to its bus
+STAGE_HEADER_BUS = 3.5    # header source and drain buses
+STAGE_TRACK = 1.0         # power-down track pitch
 
 # LAYERS
 ACTIV = (1, 0)
@@ -263,6 +270,12 @@ def turned_at(device, left, bottom):
     return db.DCplxTrans(1, 90, False, snap(left - outline.left), snap(bottom - outline.bottom))
 
 
+def hanging_at(device, left, top):
+    """Puts a resistor upside down with the top left corner of its outline at (left, top)."""
+    outline = db.DCplxTrans(1, 180, False, 0, 0) * extent(device, 111)
+    return db.DCplxTrans(1, 180, False, snap(left - outline.left), snap(top - outline.top))
+
+
 class Half:
     """Draws in the positive half's coordinates; the negative half is its mirror image about y = 0."""
 
@@ -310,6 +323,9 @@ class Half:
         text = db.DText(name, db.DTrans((self.flip * box).center()))
         self.cell.shapes(self.layout.layer(METAL_LAYERS[metal], 25)).insert(text)
 
+    def shape(self, pair, box):
+        self.cell.shapes(self.layout.layer(*pair)).insert(self.flip * box)
+
     def port(self, metal, box, name):
         layer, placed = METAL_LAYERS[metal], self.flip * box
         self.cell.shapes(self.layout.layer(layer, 0)).insert(placed)
@@ -345,7 +361,8 @@ RING_RIGHT = 2.6            # end of a row's buses to the outer edge of its ring
 GATE_LINE = 2.45            # gate pad centre, left of the row origin
 
 # DRIVER FLOORPLAN, above the positive half
-PULL_Y = 175.5
+PULL_TOP = 185.0            # top of the code pull-downs, which hang into the free corner
+PULL_PITCH = 8.0
 LOW_TRACK_Y = 186.5
 DEVICE_Y = 199.5
 HIGH_TRACK_Y = 204.5
@@ -636,12 +653,17 @@ def draw_drivers(shared, sections, cell_right):
     track_right = max(ends[-1], cell_right - 4.0) + 1.0
 
     # CODE PULL-DOWNS BELOW THE LOW TRACKS
+    # The folded rhigh has both pins at one end, turned up to the tracks. The pins are too short for a via,
+    # so each gets a Metal1 pad above it.
+    pull_down = layout.create_cell("rhigh", "SG13_dev", PULL_DOWN)
     for bit in range(3):
-        device = rppd(FEED_WIDTH, PULL_DOWN)
-        start, end = sorted(shared.place(device, turned_at(device, 5.0 + 1.5 * bit, PULL_Y + RESISTOR_PITCH * bit)),
-                            key=lambda pin: pin.center().x)
-        pin_riser(start, low[f"code{bit}"])
-        pin_riser(end, low["vss"])
+        ends = sorted(shared.place(pull_down, hanging_at(pull_down, 4.0 + PULL_PITCH * bit, PULL_TOP)),
+                      key=lambda pin: pin.center().x)
+        for pin, net in zip(ends, (f"code{bit}", "vss")):
+            x = pin.center().x
+            pad = grid_box(x - 0.15, pin.bottom, x + 0.15, pin.top + 0.3)
+            shared.stack(pad, "M1", "M2")
+            riser(x, pad.center().y, low[net])
 
     # INVERTERS AND DRIVERS
     pmos_x = [24.0 + 3.5 * index for index in range(9)]
@@ -723,6 +745,7 @@ def draw_input_stage(layout):
     hbt = pcell("npn13G2", "hbt")
     emitter, load, feedback = pcell("rppd", "emitter"), pcell("rppd", "load"), pcell("rppd", "feedback")
     base_feed, rail = pcell("rppd", "base_feed"), pcell("rppd", "rail")
+    boost = pcell("nmosHV", "boost")
     input_cap, feedback_cap = pcell("cmim", "input_cap"), pcell("cmim", "feedback_cap")
     collector_cap, rail_cap = pcell("cmim", "collector_cap"), pcell("cmim", "rail_cap")
     halves = [Half(top, False), Half(top, True)]
@@ -771,6 +794,10 @@ def draw_input_stage(layout):
     base_feed_outline = extent(base_feed, 111)
     base_feed_left = snap(vb1_lane[1] + STAGE_GAP)
     base_bus_right = snap(base_feed_left + base_feed_outline.width())
+    boost_lane = (snap(base_bus_right + 0.3), snap(base_bus_right + 0.6))
+    boost_x = snap(base_bus_right + 1.5)
+    boost_width = float(STAGE_SIZES["boost"]["w"].rstrip("u"))
+    boost_tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": STAGE_SIZES["boost"]["w"]})
     column_left = snap(base_bus_right + STAGE_GAP + 1.5)
     column_right = snap(column_left + max(load_outline.width(), feedback_outline.width()) + 1.0)
     ring_right = snap(column_right + 1.5)
@@ -848,11 +875,12 @@ def draw_input_stage(layout):
     rail_stack = grid_box(rail_pins[0].right - 2.5, -1.25, rail_pins[0].right, 1.25)
     shared.stack(rail_stack, "M1", "TM2")
     shared.label("M2", rail_stack, "rail")
-    supply = grid_box(rail_pins[1].left, -1.0, rail_pins[1].right + 0.7, 1.0)
-    shared.stack(supply, "M1", "M2")
-    shared.rect("M2", grid_box(supply.left, -1.0, right_edge, 1.0))
-    shared.port("M2", grid_box(right_edge - 2.0, -1.0, right_edge, 1.0), "vdd")
+    # The header's current enters along the whole contact row, so the strap covers the full pin.
+    strap = grid_box(rail_pins[1].left, rail_pins[1].bottom, rail_pins[1].right + 2.5, rail_pins[1].top)
+    shared.stack(strap, "M1", "TM1")
     rail_tv2 = grid_box(rail_stack.left, rail_bottom + 1.0, rail_stack.right, rail_bottom + 3.5)
+    corner = grid_box(ring_right - 0.8, -ring_top, ring_right + STAGE_RING, 0.8 - inner)
+    draw_header(shared, strap, rail_stack, corner, right_edge)
 
     # HALVES
     for half, (name_in, name_out) in zip(halves, [("atp", "s1p"), ("atn", "s1n")]):
@@ -887,6 +915,27 @@ def draw_input_stage(layout):
         half.stack(high, "M1", "M3")
         half.rect("M3", grid_box(vb1_lane[0], high.bottom, high.right, high.top))
         half.rect("M3", grid_box(vb1_lane[0], -0.5, vb1_lane[1], cell_top))
+
+        # boost switch beside the base feed, source down to the base bus and drain up to vb1
+        # It gets a ptap of its own, because its far end is 20 um from the ring.
+        bottom, switch_top = base_bus_y[1], base_bus_y[1] + boost_width
+        source, drain = sorted(half.place(boost, at(boost_x, bottom)), key=lambda pin: pin.center().x)
+        half.rect("M1", grid_box(source.left, base_bus_y[0] + 0.3, source.right, source.top))
+        half.stack(grid_box(boost_x - 0.5, base_bus_y[0] + 0.3, boost_x + 0.1, base_bus_y[0] + 1.3), "M1", "M5")
+        half.rect("M5", grid_box(base_bus_right - 1.0, base_bus_y[0], boost_x + 0.1, base_bus_y[1]))
+        drain_x = drain.center().x
+        half.rect("M1", grid_box(drain.left, drain.bottom, drain.right, switch_top + 0.8))
+        half.stack(grid_box(drain_x - 0.15, switch_top + 0.3, drain_x + 0.15, switch_top + 0.8), "M1", "M3")
+        half.rect("M3", grid_box(vb1_lane[0], high.bottom, drain_x + 0.15, switch_top + 0.8))
+        gate_x = boost_x + 0.565
+        half.shape(GATPOLY, grid_box(boost_x + 0.34, bottom - 0.68, boost_x + 0.79, bottom - 0.18))
+        half.shape(CONT, grid_box(gate_x - 0.08, bottom - 0.51, gate_x + 0.08, bottom - 0.35))
+        half.shape(THICKOX, grid_box(boost_x - 0.27, bottom - 0.95, boost_x + 1.4, switch_top + 0.52))
+        half.rect("M1", grid_box(gate_x - 0.15, bottom - 1.3, gate_x + 0.15, bottom - 0.3))
+        half.stack(grid_box(gate_x - 0.15, bottom - 1.3, gate_x + 0.15, bottom - 0.8), "M1", "M2")
+        half.rect("M2", grid_box(boost_lane[0], bottom - 1.3, gate_x + 0.15, bottom - 0.8))
+        half.place(boost_tap, at(boost_x + 2.0, bottom))
+        half.rect("M1", grid_box(boost_x + 2.08, inner + 0.5, boost_x + 2.92, bottom + 0.5))
 
         # loads and feedback resistors, from the axis: load, feedback, dummy
         bottom, entries = STAGE_GAP / 2, []
@@ -932,7 +981,136 @@ def draw_input_stage(layout):
         half.stack(grid_box(tab.left, collector_bus_y[0] + 0.5, tab.right, collector_bus_y[1] - 0.5), "M4", "TM1")
 
     shared.port("M3", grid_box(vb1_lane[0], cell_top - 2.0, vb1_lane[1], cell_top), "vb1")
+    shared.rect("M2", grid_box(boost_lane[0], 0.8 - base_bus_y[1], boost_lane[1], cell_top))
+    shared.port("M2", grid_box(boost_lane[0], cell_top - 2.0, boost_lane[1], cell_top), "boost")
     return top
+
+
+def draw_header(shared, strap, rail_stack, corner, right_edge):
+    """The PMOS header between the rail resistor's strap and the vdd pin, with the power-down logic below it."""
+    cell = shared.cell
+    sizes = STAGE_SIZES["header"]
+    fingers, finger = sizes["m"], float(sizes["w"].rstrip("u"))
+    length = fingers * PITCH + 0.30
+    left = snap(right_edge - length - 4.5)
+    bottom, top = -finger / 2, finger / 2
+    supply_bus = grid_box(strap.left, top + 1.0, left + length, top + 1.0 + STAGE_HEADER_BUS)
+    plate = grid_box(strap.left, strap.bottom, left - 4.6, supply_bus.top)
+    vdd_bus = grid_box(left - 1.9, bottom - 1.0 - STAGE_HEADER_BUS, right_edge, bottom - 1.0)
+    tap_right = snap(left + length + 1.5)
+    if plate.right < strap.right + 5.0:
+        raise ValueError("the header does not fit between the rail resistor and the vdd pin")
+
+    # HEADER ROW
+    # Source strips run down to the vdd bus and drain strips up to the supply bus. The gate bar lies
+    # above the row and is contacted at its left end.
+    pcell(cell, "pmosHV", left, bottom, w=f"{fingers * finger:.2f}u", l=sizes["l"], ng=fingers)
+    for index in range(fingers + 1):
+        centre = left + 0.15 + index * PITCH
+        if index % 2:
+            shared.stack(grid_box(centre - 0.15, bottom, centre + 0.15, supply_bus.bottom), "M1", "M2")
+        else:
+            shared.stack(grid_box(centre - 0.15, vdd_bus.top, centre + 0.15, top), "M1", "M2")
+
+    # SUPPLY PLATE AND BUSES
+    # The vdd pin sits right beside the header, and the supply side crosses the channel as a plate
+    # as tall as the strap. The plate, strap and bus have their own via arrays, on different grids,
+    # so they only touch in metal.
+    for metal in METALS:
+        shared.rect(metal, plate)
+        shared.rect(metal, supply_bus)
+    shared.stack(grid_box(strap.right + 0.4, plate.bottom, plate.right, plate.top), "M1", "TM2")
+    shared.stack(grid_box(plate.right + 0.4, supply_bus.bottom, supply_bus.right, supply_bus.top), "M1", "TM2")
+    shared.stack(vdd_bus, "M1", "TM2")
+    shared.label("M2", supply_bus, "supply")
+    shared.port("M2", grid_box(right_edge - 2.0, vdd_bus.bottom, right_edge, vdd_bus.top), "vdd")
+
+    # GATE BAR
+    gate = top + 0.18
+    box(cell, GATPOLY, left - 2.0, gate, left + (fingers - 1) * PITCH + 0.79, gate + 0.5)
+    box(cell, CONT, left - 1.6, gate + 0.17, left - 1.44, gate + 0.33)
+    shared.rect("M1", grid_box(left - 2.7, gate + 0.08, left - 1.34, gate + 0.42))
+    shared.stack(grid_box(left - 2.7, gate + 0.08, left - 2.2, gate + 0.42), "M1", "M2")
+    box(cell, THICKOX, left - 2.1, bottom - 0.62, left + length + 0.62, top + 0.95)
+
+    # WELL AND TAPS
+    # A tap at each end keeps the whole row within the latch-up distance.
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{finger}u"})
+    for x in (left - 4.0, tap_right):
+        shared.place(tap, at(x, bottom))
+        shared.rect("M1", grid_box(x + 0.08, vdd_bus.top - 1.0, x + 0.92, bottom + 0.5))
+    shared.rect("M1", grid_box(left - 3.92, vdd_bus.top - 1.0, vdd_bus.left + 0.5, vdd_bus.top))
+    box(cell, NWELL, left - 4.5, bottom - 0.62, tap_right + 1.5, top + 0.95)
+
+    # POWER-DOWN BELOW THE HEADER
+    # Tracks from the top: asleep, rail and vss. The devices sit below them with their gates at the bottom.
+    asleep_y = vdd_bus.bottom - 1.2
+    rail_y, vss_y = asleep_y - STAGE_TRACK, asleep_y - 2 * STAGE_TRACK
+    row = vss_y - 3.1
+
+    def place(kind, x, parameters):
+        device = layout.create_cell(kind, "SG13_dev", parameters)
+        transform = at(x, row)
+        strips = sorted(shared.place(device, transform), key=lambda pin: pin.center().x)
+        return strips, transform * extent(device, 1), device, transform
+
+    def riser(x, y, track):
+        shared.rect("M2", grid_box(x - 0.15, min(y, track - 0.25), x + 0.15, max(y, track + 0.25)))
+        shared.stack(grid_box(x - 0.15, track - 0.25, x + 0.15, track + 0.25), "M2", "M3")
+
+    def strip(pin, active, track=None):
+        x = pin.center().x
+        shared.rect("M1", grid_box(x - 0.08, active.top - 0.3, x + 0.08, active.top + 0.8))
+        shared.stack(grid_box(x - 0.15, active.top + 0.3, x + 0.15, active.top + 0.8), "M1", "M2")
+        if track is None:
+            shared.rect("M2", grid_box(x - 0.15, active.top + 0.3, x + 0.15, vdd_bus.bottom + 0.5))
+        else:
+            riser(x, active.top + 0.55, track)
+
+    def transistor(kind, x, key):
+        strips, active, device, transform = place(kind, x, STAGE_SIZES[key])
+        poly = transform * extent(device, 5)
+        oxide = transform * extent(device, 44)
+        centre = poly.center().x
+        box(cell, GATPOLY, poly.left, row - 0.68, poly.right, row - 0.18)
+        box(cell, CONT, centre - 0.08, row - 0.51, centre + 0.08, row - 0.35)
+        box(cell, THICKOX, oxide.left, row - 0.95, oxide.right, oxide.top)
+        shared.rect("M1", grid_box(centre - 0.15, row - 1.3, centre + 0.15, row - 0.3))
+        shared.stack(grid_box(centre - 0.15, row - 1.3, centre + 0.15, row - 0.8), "M1", "M2")
+        return strips, active, centre
+
+    hold, hold_active, hold_gate = transistor("nmosHV", left, "hold")
+    ptap, ptap_active, _, _ = place("ptap1", hold_active.right + 0.9, {"w": "1u", "l": "2u"})
+    wake_n, wake_n_active, wake_gate = transistor("nmosHV", ptap_active.right + 1.5, "wake_n")
+    wake_p, wake_p_active, _ = transistor("pmosHV", wake_n_active.right + 2.87, "wake_p")
+    ntap, ntap_active, _, _ = place("ntap1", wake_p_active.right + 1.37, {"w": "1u", "l": "2u"})
+    strip(hold[0], hold_active, vss_y)
+    strip(hold[1], hold_active, rail_y)
+    strip(ptap[0], ptap_active, vss_y)
+    strip(wake_n[0], wake_n_active, vss_y)
+    strip(wake_n[1], wake_n_active, asleep_y)
+    strip(wake_p[0], wake_p_active)
+    strip(wake_p[1], wake_p_active, asleep_y)
+    strip(ntap[0], ntap_active)
+    box(cell, NWELL, wake_p_active.left - 1.0, row - 1.0, ntap_active.right + 0.5, ntap_active.top + 1.0)
+    if ntap_active.right + 1.0 > right_edge:
+        raise ValueError("the power-down devices run past the vdd pin")
+
+    # header and hold gates on asleep, the wake inverter's gates on the awake pin
+    shared.rect("M2", grid_box(left - 2.7, row - 1.3, left - 2.2, gate + 0.42))
+    shared.stack(grid_box(left - 2.7, asleep_y - 0.25, left - 2.2, asleep_y + 0.25), "M2", "M3")
+    shared.rect("M2", grid_box(left - 2.7, row - 1.3, hold_gate + 0.15, row - 0.8))
+    shared.rect("M2", grid_box(wake_gate - 0.15, row - 1.3, right_edge, row - 0.8))
+    shared.port("M2", grid_box(right_edge - 2.0, row - 1.55, right_edge, row - 0.55), "awake")
+
+    # tracks, rail from the resistor's far end and vss from the ring corner
+    asleep = grid_box(left - 2.7, asleep_y - 0.25, wake_p[1].right + 0.2, asleep_y + 0.25)
+    shared.rect("M3", asleep)
+    shared.label("M3", asleep, "asleep")
+    shared.rect("M3", grid_box(rail_stack.left, rail_y - 0.25, hold[1].right + 0.2, rail_y + 0.25))
+    shared.rect("M3", grid_box(rail_stack.left, rail_y - 0.25, rail_stack.left + 0.6, rail_stack.bottom + 0.3))
+    shared.rect("M3", grid_box(corner.left, vss_y - 0.25, wake_n[0].right + 0.2, vss_y + 0.25))
+    shared.rect("M3", grid_box(corner.left, vss_y - 0.25, corner.right, corner.top))
 
 
 if __name__ == "__main__":

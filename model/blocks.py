@@ -211,7 +211,7 @@ def sweep(run, block, source_half, load_half, code, levels_dbm, settle=4e-9):
         f"  let emf = sqrt(8 * {source_half.real:.6g} * 1e-3 * 10^($dbm / 10))",
         "  alterparam emf=$&emf",
         "  reset",
-        "  tran 20p 10n",
+        "  tran 25p 8n",
         f"  wrdata {name}_{{$dbm}}.txt v(sp) v(sn) v(lp) v(ln)",
         "end",
         ".endc",
@@ -230,12 +230,23 @@ def read_sweep(paths, source_ohms, settle):
 def offset_samples(run, copies=30):
     """Differential output DC of separate copies of the output stage, each with its own bias, under mismatch."""
     header = run.mismatch_header()
-    lines = ["vground vss 0 0", "vsupply vdd 0 dc {vdd}"]
+    lines = [".option klu", "vground vss 0 0", "vsupply vdd 0 dc {vdd}", "venable enable vss dc {vdd}"]
     for copy in range(copies):
         lines += [f"iref{copy} vdd iref{copy} dc 1m",
-                  f"xbias{copy} iref{copy} vb1_{copy} vb2_{copy} vdd vss vga_bias",
-                  f"xidle{copy} vss vss idlep{copy} idlen{copy} vb1_{copy} vdd vss vga_input_stage",
-                  f"xdut{copy} vss vss outp{copy} outn{copy} vb2_{copy} vdd vss vga_output_stage"]
+                  f"xbias{copy} iref{copy} enable vb1_{copy} vb2_{copy} awake{copy} boost{copy} vdd vss vga_bias",
+                  f"xidle{copy} vss vss idlep{copy} idlen{copy} vb1_{copy} awake{copy} boost{copy} vdd vss vga_input_stage",
+                  f"xdut{copy} vss vss outp{copy} outn{copy} vb2_{copy} awake{copy} vdd vss vga_output_stage",
+                  f".nodeset v(xbias{copy}.good_ref_b)=0 v(xbias{copy}.ref_ok)={{vdd}} v(xbias{copy}.good_b)=0",
+                  f".nodeset v(xbias{copy}.good)={{vdd}} v(xbias{copy}.wake_delay)={{vdd}} v(xbias{copy}.awake_b)=0",
+                  f".nodeset v(awake{copy})={{vdd}} v(xbias{copy}.sleep_delay)={{vdd}} v(xbias{copy}.bias_off)=0",
+                  f".nodeset v(boost{copy})=0 v(xidle{copy}.asleep)=0 v(xdut{copy}.asleep)=0",
+                  f".nodeset v(xbias{copy}.drop1)=0.68 v(xbias{copy}.drop2)={{vdd-0.85}} v(xbias{copy}.pbias)={{vdd-0.95}}",
+                  f".nodeset v(xbias{copy}.tail)=1.72 v(xbias{copy}.pin_half)=0.61 v(xbias{copy}.thresh_half)=0.56",
+                  f".nodeset v(xbias{copy}.xnandawake.mid)=0 v(xbias{copy}.xnandgood.mid)=0",
+                  f".nodeset v(xbias{copy}.xnorbias.mid)={{vdd}} v(xbias{copy}.xnorboost.mid)={{vdd}}",
+                  f".nodeset v(xbias{copy}.track)={{vdd-0.03}} v(xidle{copy}.supply)={{vdd-0.15}} v(xidle{copy}.rail)={{vdd-1.13}}",
+                  f".nodeset v(idlep{copy})={{vdd-1.66}} v(idlen{copy})={{vdd-1.66}} v(xdut{copy}.supply)={{vdd-0.1}}",
+                  f".nodeset v(xdut{copy}.rail)={{vdd-1.0}} v(outp{copy})={{vdd-1.45}} v(outn{copy})={{vdd-1.45}}"]
     outputs = " ".join(f"v(outp{copy},outn{copy})" for copy in range(copies))
     body = "\n".join(lines + [".control", "op", f"print {outputs} > offset.txt", ".endc"])
     run.simulate("offset", "output stage offset under mismatch", body, header=header)

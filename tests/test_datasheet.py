@@ -81,7 +81,7 @@ def test_template_and_sections_must_match():
 def test_committed_template_asks_for_what_the_generator_makes():
     markers = set(__import__("re").findall(r"@([A-Z_]+)@", datasheet.TEMPLATE.read_text()))
     assert markers == {"RUN", "SUMMARY", "ROWS", "CELL_ROWS", "CROSSED_ROWS", "RECEIVER", "AGREEMENT", "REFLECTION", "BAND",
-                       "SETTLING", "HEADROOM", "RC", "RC_RUN"}
+                       "SETTLING", "HEADROOM", "RC", "RC_RUN", "POWERDOWN", "REFERENCE_ROWS", "OVERDRIVE"}
 
 
 def test_rows_of_the_main_configuration_include_the_locked_ones():

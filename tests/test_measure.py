@@ -296,3 +296,30 @@ def test_four_port_keeps_rows_and_columns_apart():
     assert matrix[0, 2, 0] == 31 and matrix[0, 0, 2] == 13 and matrix[1, 3, 1] == 142
     with pytest.raises(MeasureError):
         measure.four_port({"s_1_1": numpy.array([1])})
+
+
+def test_crossing_time_of_a_ramp_both_ways():
+    times = numpy.linspace(0, 10, 11)
+    levels = numpy.concatenate([numpy.linspace(0, 5, 6), numpy.linspace(4, 0, 5)])
+    assert measure.crossing_time(times, levels, 2.5, 0, 10, rising=True) == pytest.approx(2.5)
+    assert measure.crossing_time(times, levels, 2.5, 0, 10, rising=False) == pytest.approx(7.5)
+    assert measure.crossing_time(times, levels, 2.5, 6, 10, rising=False) == pytest.approx(7.5)
+
+
+def test_crossing_time_without_a_crossing_fails():
+    times = numpy.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(times, times, 2.5, 0, 10, rising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(times, times, 20, 0, 10, rising=True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(times, times, 2.5, 20, 30, rising=True)
+
+
+def test_mean_between_weights_uneven_steps():
+    times = numpy.array([0.0, 1.0, 1.5, 4.0])
+    values = numpy.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.mean_between(times, values, 0, 4) == pytest.approx((1 + 1 + 2.5 * 3) / 4)
+    assert measure.mean_between(times, values, 1.5, 4) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between(times, values, 2, 3)

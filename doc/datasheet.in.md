@@ -16,8 +16,9 @@ Every figure below comes from one run, @RUN@, unless a table says otherwise. The
 |---|---|---|
 | `inp`, `inn` | input | signal input, one half each, 50 ohm, AC-coupled inside, DC at 0 V |
 | `outp`, `outn` | output | signal output, one half each, 50-ohm back-terminated collectors at about 1.1 V (typical), to be AC-coupled into the load |
-| `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 50 kohm to `vss` inside so that an open pin reads 0 |
-| `iref` | input | bias reference, 1 mA sunk from a current source at the supply |
+| `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 1.6 Mohm to `vss` inside so that an open pin reads 0 |
+| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside |
+| `iref` | input | bias reference, 1 mA within 10% sunk from a current source at the supply, at about 1.2 V; sunk to `vss` in power-down |
 | `vdd` | supply | 2.3 to 2.7 V |
 | `vss` | ground | |
 
@@ -29,7 +30,8 @@ Every figure below comes from one run, @RUN@, unless a table says otherwise. The
 | Temperature | -40 to 85 C, 27 C typical |
 | Signal frequency of the rows | 1 GHz |
 | Source and load | 50 ohm on each half, the load behind a DC block |
-| Reference | 1 mA into `iref` |
+| Reference | 1 mA into `iref`, 0.9 to 1.1 mA |
+| Largest input | -10 dBm a half, every code |
 | Corners | typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss with rppd, MIM and HBT wcs, 2.3 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 85 C) |
 
 Gain against code, with the attenuation of the code pins adding up:
@@ -88,6 +90,22 @@ The band edges where the differential gain falls 3 dB under its value at 1 GHz, 
 @BAND@
 
 ![Gain against frequency at codes 0 and 7](img/frequency.png)
+
+## Power-down and the reference
+
+The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its final value, read at 250 MHz in the `wake` bench.
+
+@POWERDOWN@
+
+Every row of the `ac`, `noise`, `p1db` and `dc` benches also holds at both ends of the reference's range at the five corners, without mismatch samples (`signoff/vga_reference.toml`):
+
+@REFERENCE_ROWS@
+
+## Overdrive
+
+The highest Vce of any HBT under a -10 dBm burst a half that starts on a zero crossing, from the `overdrive` bench. The specification's limit is 1.5 V. Every code at the four frequencies of the band is in the note "Overdrive grid" (`make overdrive-grid`).
+
+@OVERDRIVE@
 
 ## Gain settling
 

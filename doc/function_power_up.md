@@ -1,6 +1,6 @@
 # Function bench on a settled bias
 
-The `function` bench is the whole IP in one transient deck with two runs. The first powers the IP up at code 7 with no signal: the supply, the reference and the code pins ramp over 1 us, and the run goes on to 6 us with steps that may grow to 10 ns. The second starts from the operating point at code 7 with a -40 dBm tone a half, reads the gain at code 7 between 100 and 200 ns, steps the code to 0 at 200 ns and back to 7 at 800 ns, and reads the code-0 gain between 700 and 800 ns at 50 ps steps. The post script prints:
+The `function` bench is the whole IP in one transient deck with two runs. The first powers the IP up at code 7 with no signal: the supply, the reference and the code pins ramp over 1 us, and the run goes on to 6 us with steps that may grow to 10 ns. The second starts from the operating point at code 7 with a -40 dBm tone a half, reads the gain at code 7 between 100 and 200 ns, steps the code to 0 at 200 ns and back to 7 at 600 ns, and reads the code-0 gain between 500 and 600 ns at 50 ps steps. The run ends at 800 ns. The post script prints:
 
 | Figure | Meaning |
 |---|---|
@@ -30,3 +30,7 @@ The remaining difference from the `ac` bench is the transient's time step. At sl
 ## Failure: a tone that the solver did not see
 
 The first cut kept one transient and let its steps grow to 1 ns while there was no signal, with the tone switched on at 3 us. The solver kept its 1 ns steps after the tone started, because every step landed on a zero crossing of the 1 GHz sine, so the tone was invisible until the code edge forced small steps. The code-7 gain read -7.56 dB at typical (a copy of the deck, run by hand). A transient whose steps may grow must not carry a tone, so the tone now has its own run at 50 ps.
+
+## Shorter tone run
+
+The power-down sequencer's PSP devices made every transient of the whole IP about 40% dearer per step, so the tone run was cut from 1.1 to 0.8 us, with the code-0 gain read between 500 and 600 ns instead of between 700 and 800 ns. The gain settles to 0.1 dB within about 300 ns of the code edge, so the window is still on the settled gain.

@@ -1,0 +1,28 @@
+# Headroom under overdrive
+
+The mixer can deliver more than the IP's compression point, so the largest input is set at -10 dBm a half, the specification's own compression level, at every code and frequency of the band. A half that a large input cuts off swings its collector up to its rail, so under overdrive the highest Vce is set by the rail voltage, not by the no-signal Vce. The abrupt onset of a burst on a zero crossing is the worst case, because the first cycles come before the rails have taken up the larger mean current that a large signal draws.
+
+Both rails now sit lower at every corner than the no-signal headroom needs:
+
+| Rail | Resistance at typical | Drop at typical | Rail at fast_cold |
+|---|---|---|---|
+| input stage | 17 ohm header and 125 ohm rppd, 14 ohm more than before | 1.15 V | 1.60 V, was 1.745 V |
+| output stage | 5.6 ohm header and 53.5 ohm rppd, 5.5 ohm more than before | 0.97 V | 1.71 V |
+
+The input stage's collectors are then 0.57 V above vss at slow_hot, with the base 0.18 V above them, inside the 0.4 V of forward bias that Nx = 4 allows. Gain, noise figure and compression keep their rows, because the loads, the currents and the output stage's swing are unchanged.
+
+## Figures
+
+The `overdrive` bench drives a -10 dBm burst a half, from a zero crossing at 5 ns, for 10 ns at codes 0 and 7, 250 MHz and 1 GHz, at steps of a twentieth of the period. In a first `make check` of this design with 30 ns bursts (started 16:12 UTC), every peak came within 6.1 ns of the onset, so 10 ns holds it. The row `vce_overdrive` holds the specification's 1.5 V. From `make check` @RUN@:
+
+@TABLE@
+
+`make overdrive-grid` runs every code at 163 MHz, 250 MHz, 1 GHz and 2 GHz at the five corners, with a -40 dBm tone on top, and prints the highest Vce and the time after the burst until the gain is back within 0.1 dB. Its figures are in the note "Overdrive grid".
+
+## Failure: the input stage's collectors at the rail
+
+With the landed rails, a -10 dBm burst at code 0 took an input-stage HBT to 1.563 V at 1 GHz at fast_cold (a 200 ns copy of the burst, run by hand with `signoff sim`, the attenuator extracted). The peak came within 10 ns of the onset, and over 200 ns the rail fell by 0.3 V as the mean current grew, so the first cycles set it. Raising the input stage's rail resistance by 17 ohm at fast_cold lowered its rail by 0.15 V there and the peak to 1.42 V.
+
+## Failure: the output stage at 250 MHz
+
+With the input stage fixed, the output stage became the limit: 1.529 V at 250 MHz and code 0 at fast_cold (the same copy, schematic). Its rail was 1.71 V and its collector swings above the rail's share at cut-off, because the AC-coupled load holds the collector's DC level. A 5.5 ohm longer rail resistor took the peak to 1.434 V, and 163 MHz, outside the row, to 1.455 V.
