@@ -49,7 +49,12 @@ xcbypass2 tapp tapn cap_cmim w=75u l=75u
 * BACK-TERMINATION AND RAIL
 xrtermp rail outp vss rppd w=60u l=11.27u b=0   ; 50 ohm, wide for 0.1% matching
 xrtermn rail outn vss rppd w=60u l=11.27u b=0
-xmhead supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=120 ; 5.6 ohm, part of the rail resistance
+* Four instances of 30 fingers, because as one instance of 120 the output stage alone failed the first time step
+* of some transients.
+xmhead1 supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=30 ; 5.6 ohm in all, part of the rail resistance
+xmhead2 supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=30
+xmhead3 supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=30
+xmhead4 supply asleep vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=30
 xrrail supply rail vss rppd w=40u l=8.0u b=0    ; 53.5 ohm, about 0.1 V lower than the no-signal headroom needs, for overdrive
 xcrail1 rail vss cap_cmim w=75u l=75u           ; 17 pF in all
 xcrail2 rail vss cap_cmim w=75u l=75u
@@ -58,7 +63,7 @@ xcrail2 rail vss cap_cmim w=75u l=75u
 * The header opens and the rail is pulled down within a few nanoseconds, before the input stage's collectors
 * fall. That fall reaches these bases through the interstage blocks and cuts the HBTs off, which with the rail
 * still charged would put the rail across them.
-xmwakep asleep awake vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
+xrwakep vdd asleep vss rppd w=1u l=18.9u b=0 ; 5 kohm pull-up, 0.5 mA while awake; a PMOS here stopped Newton
 xmwaken asleep awake vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 xmhold rail asleep vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2   ; 86 ohm against the 17 pF rail
 

@@ -197,27 +197,47 @@ def read_noise_factor(path, kelvin):
 
 # COMPRESSION
 
+SWEEP_STOP = 10e-9
+
 def sweep(run, block, source_half, load_half, code, levels_dbm, settle=4e-9):
     """Transducer gain of the block at each available power of one half's source, in dBm, between its real
     source and load."""
     name = f"{block}_sweep{code}"
-    body = "\n".join(terminated(block, f"code={code} emf=0.01 ramp=1n powered=1", source_half, load_half, "sin") + [
-        ".save v(sp) v(sn) v(lp) v(ln)",
-        ".option klu",
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"foreach dbm {' '.join(f'{level:g}' for level in levels_dbm)}",
-        f"  let emf = sqrt(8 * {source_half.real:.6g} * 1e-3 * 10^($dbm / 10))",
-        "  alterparam emf=$&emf",
-        "  reset",
-        "  tran 25p 8n",
-        f"  wrdata {name}_{{$dbm}}.txt v(sp) v(sn) v(lp) v(ln)",
-        "end",
-        ".endc",
-    ])
-    run.simulate(name, f"{block} at code {code} against input level, 1 GHz", body)
+
+    def deck(levels, step, suffix=""):
+        body = "\n".join(terminated(block, f"code={code} emf=0.01 ramp=1n powered=1", source_half, load_half, "sin") + [
+            ".save v(sp) v(sn) v(lp) v(ln)",
+            ".option klu",
+            ".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            f"foreach dbm {' '.join(f'{level:g}' for level in levels)}",
+            f"  let emf = sqrt(8 * {source_half.real:.6g} * 1e-3 * 10^($dbm / 10))",
+            "  alterparam emf=$&emf",
+            "  reset",
+            f"  tran {step} {SWEEP_STOP:g}",
+            f"  wrdata {name}_{{$dbm}}.txt v(sp) v(sn) v(lp) v(ln)",
+            "end",
+            ".endc",
+        ])
+        run.simulate(name + suffix, f"{block} at code {code} against input level, 1 GHz", body)
+
+    # The output stage alone, with its header, sometimes fails the first time step of a level and ngspice goes on
+    # with the next. Such a level is run again at half the step, and fails the model if it stops short again.
+    deck(levels_dbm, "20p")
+    short = [level for level in levels_dbm if not sweep_complete(run.folder / f"{name}_{level:g}.txt")]
+    if short:
+        deck(short, "10p", "_again")
     return read_sweep([run.folder / f"{name}_{level:g}.txt" for level in levels_dbm], source_half.real, settle)
+
+
+def sweep_complete(path):
+    """Whether a level's transient reached its stop time."""
+    try:
+        times = measure.column(measure.read_table(path), "time")
+    except measure.MeasureError:
+        return False
+    return times[-1] >= SWEEP_STOP * (1 - 1e-6)
 
 
 def read_sweep(paths, source_ohms, settle):

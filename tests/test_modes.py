@@ -40,26 +40,19 @@ def bench(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_modes_thresholds_current_and_vce(bench, capsys):
-    modes_file(bench)
+@pytest.mark.parametrize("case", [
+    dict(wake_ma=0.7, sleep_ma=0.5, absent_ua=3.0, asleep_ua=4.0, reference_peak=1.3, powerdown_peak=1.2),
+    dict(wake_ma=0.8, sleep_ma=0.4, absent_ua=6.0, asleep_ua=2.0, reference_peak=1.1, powerdown_peak=1.6),
+])
+def test_modes_thresholds_current_and_vce_in_both_orders(bench, capsys, case):
+    modes_file(bench, **case)
     assert post.main(MODES_ARGUMENTS) == 0
     found = figures(capsys)
-    assert found["wake_threshold_ma"] == pytest.approx(0.7, abs=0.005)
-    assert found["sleep_threshold_ma"] == pytest.approx(0.5, abs=0.005)
-    assert found["powerdown_current_ua"] == pytest.approx(4.0, abs=0.01)
-    assert found["vce_reference_v"] == pytest.approx(1.3)
-    assert found["vce_powerdown_v"] == pytest.approx(1.2)
-
-
-def test_modes_worst_current_and_windows_in_the_other_order(bench, capsys):
-    modes_file(bench, wake_ma=0.8, sleep_ma=0.4, absent_ua=6.0, asleep_ua=2.0, reference_peak=1.1, powerdown_peak=1.6)
-    assert post.main(MODES_ARGUMENTS) == 0
-    found = figures(capsys)
-    assert found["wake_threshold_ma"] == pytest.approx(0.8, abs=0.005)
-    assert found["sleep_threshold_ma"] == pytest.approx(0.4, abs=0.005)
-    assert found["powerdown_current_ua"] == pytest.approx(6.0, abs=0.01)
-    assert found["vce_reference_v"] == pytest.approx(1.1)
-    assert found["vce_powerdown_v"] == pytest.approx(1.6)
+    assert found["wake_threshold_ma"] == pytest.approx(case["wake_ma"], abs=0.005)
+    assert found["sleep_threshold_ma"] == pytest.approx(case["sleep_ma"], abs=0.005)
+    assert found["powerdown_current_ua"] == pytest.approx(max(case["absent_ua"], case["asleep_ua"]), abs=0.01)
+    assert found["vce_reference_v"] == pytest.approx(case["reference_peak"])
+    assert found["vce_powerdown_v"] == pytest.approx(case["powerdown_peak"])
 
 
 def test_modes_awake_without_reference_draws_its_current(bench, capsys):

@@ -16,6 +16,8 @@ A Python cascade model in `model/` composes the three blocks of the signal path 
 
 The attenuator and the input stage are drawn by one klayout.db script, `layout/vga_core.py`, and every row of the specification simulates them extracted. The output stage and the mirror stay schematics with estimated wire loads. The supply-fed half of the mirror's reference makes the collector drops follow the supply and the rppd corner, which keeps every HBT at least 50 mV under the 1.5 V limit at the locked corners and at twelve crossings of the specification's ranges.
 
+The IP is biased only while its `enable` pin is high and a reference detector finds the bench reference good. Otherwise it is in power-down: PMOS headers cut both stages' collector rails, which are then held at vss, the bias lines are pulled to vss and the forced reference is sunk, so that no HBT sees the supply. Waking, the bias comes up first and the headers close about 150 ns later. Both rails sit lower than the no-signal headroom needs, so that a -10 dBm input, which cuts a half off and swings its collector to its rail, keeps every HBT under 1.5 V. The notes "Power-down and wake-up", "Reference detector" and "Headroom under overdrive" in `doc/` give the design and its failures.
+
 ## Results
 
 The figures are from `make check` of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76), which ran `signoff run` on the four configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.

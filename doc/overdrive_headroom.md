@@ -2,14 +2,14 @@
 
 The mixer can deliver more than the IP's compression point, so the largest input is set at -10 dBm a half, the specification's own compression level, at every code and frequency of the band. A half that a large input cuts off swings its collector up to its rail, so under overdrive the highest Vce is set by the rail voltage, not by the no-signal Vce. The abrupt onset of a burst on a zero crossing is the worst case, because the first cycles come before the rails have taken up the larger mean current that a large signal draws.
 
-Both rails now sit lower at every corner than the no-signal headroom needs:
+Both rails now sit lower at every corner than the no-signal headroom needs. From a copy of the `dc` deck that saves the rails, run by hand at the five corners after the `make check` named below and not kept:
 
-| Rail | Resistance at typical | Drop at typical | Rail at fast_cold |
-|---|---|---|---|
-| input stage | 17 ohm header and 125 ohm rppd, 14 ohm more than before | 1.15 V | 1.60 V, was 1.745 V |
-| output stage | 5.6 ohm header and 53.5 ohm rppd, 5.5 ohm more than before | 0.97 V | 1.71 V |
+| Rail | Resistance at typical | Rail at typical | Rail at fast_cold | Collector at slow_hot | Base above collector at slow_hot |
+|---|---|---|---|---|---|
+| input stage | 17 ohm header and 125 ohm rppd, 24 ohm more than before | 1.346 V | 1.597 V, was 1.745 V | 0.571 V | 0.178 V |
+| output stage | 5.6 ohm header and 53.5 ohm rppd, 5 ohm more than before | 1.435 V | 1.615 V, was 1.688 V | 0.845 V | 0.108 V |
 
-The input stage's collectors are then 0.57 V above vss at slow_hot, with the base 0.18 V above them, inside the 0.4 V of forward bias that Nx = 4 allows. Gain, noise figure and compression keep their rows, because the loads, the currents and the output stage's swing are unchanged.
+The junctions forward-bias by 0.23 V at most, at slow_cold in the output stage, inside the 0.4 V that Nx = 4 allows. Gain, noise figure and compression keep their rows, because the loads and the currents are unchanged.
 
 ## Figures
 
@@ -25,4 +25,4 @@ With the landed rails, a -10 dBm burst at code 0 took an input-stage HBT to 1.56
 
 ## Failure: the output stage at 250 MHz
 
-With the input stage fixed, the output stage became the limit: 1.529 V at 250 MHz and code 0 at fast_cold (the same copy, schematic). Its rail was 1.71 V and its collector swings above the rail's share at cut-off, because the AC-coupled load holds the collector's DC level. A 5.5 ohm longer rail resistor took the peak to 1.434 V, and 163 MHz, outside the row, to 1.455 V.
+With the input stage fixed, the output stage became the limit: 1.529 V at 250 MHz and code 0 at fast_cold (the same copy, schematic). Its rail was 1.71 V there, and at cut-off its collector rises toward the rail against the AC-coupled load, which holds the collector's DC level. A 5.5 ohm longer rail resistor took the peak to 1.434 V, and at 163 MHz, outside the row, to 1.455 V (the same copy).

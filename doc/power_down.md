@@ -13,7 +13,7 @@ The IP has two states. Awake, the mirror is biased and both stages' collector ra
 
 Waking, the bias comes up first. `bias_off` falls as soon as `enable` is high and the reference is good, and `boost` rises with it, so the input stage's bases charge to `vb1` through a 10 um switch in tens of nanoseconds instead of through their 1.5 kohm feeds. About 150 ns later (a 375 kohm rhigh into 0.6 pF) `awake` rises, the headers close and `boost` falls. The collectors then rise to their operating level with the stage currents already near their final values.
 
-Going down, `awake` falls first. The output stage's header opens and its 86 ohm hold pulls its rail down within a few nanoseconds. The input stage's header opens more slowly, because its inverter's pull-up is a 0.5 um PMOS. The bias lines fall about 80 ns later (200 kohm into 0.6 pF), once both rails are down.
+Going down, `awake` falls first. The output stage's header gate is pulled up through 5 kohm, so the header opens and the 86 ohm hold pulls the rail down within about 10 ns. The input stage's header opens more slowly, because its inverter's pull-up is a 0.5 um PMOS. The bias lines fall about 80 ns later (200 kohm into 0.6 pF), once both rails are down. The 5 kohm draws 0.5 mA while the IP is awake.
 
 Each header is part of its rail resistance, 17 ohm for the input stage (40 fingers of 10 um) and 5.6 ohm for the output stage (1.2 mm). The rppd rail resistors were shortened by the same amount at typical. The headers' spread over the corners is inside the rows, because every Vce row simulates them.
 
@@ -27,7 +27,7 @@ The `modes` bench is one transient of 18 us with no signal, the reference and `e
 
 ## Failure: power-down entry through the interstage blocks
 
-The first sequence opened both headers at once, from small inverters, with the bias lines falling 20 ns later. The input stage's biased HBTs pulled their own rail down within a few nanoseconds. That fall reached the output stage's bases through the 4 pF interstage blocks and cut the output HBTs off while their rail, held up by its 17 pF decoupler, was still at 1.7 V. An output HBT reached 1.68 V at typical (`signoff sim` of a copy of the `modes` deck, schematic, run by hand and not kept). The output stage now has its own strong inverter and an 86 ohm hold, the input stage's header opens slowly, and the bias lines wait about 80 ns.
+The first sequence opened both headers at once, from small inverters, with the bias lines falling 20 ns later. The input stage's biased HBTs pulled their own rail down within a few nanoseconds. That fall reached the output stage's bases through the 4 pF interstage blocks and cut the output HBTs off while their rail, held up by its 17 pF decoupler, was still at 1.7 V. An output HBT reached 1.68 V at typical (`signoff sim` of a copy of the `modes` deck, schematic, run by hand and not kept). The output stage's header gate now has a stronger pull-up and its rail an 86 ohm hold, the input stage's header opens slowly, and the bias lines wait about 80 ns.
 
 ## Failure: wake-up on low bases
 
@@ -36,3 +36,5 @@ With a 200 ns delay and a 2 um rail hold in the input stage, the collectors rose
 ## Failure: an operating point that Newton could not find
 
 With the sequencer and the headers in place, the operating points fell back to dynamic gmin stepping, and `make check`'s `ac` runs took about 20 s each against 5.6 s before (a first `make check` of this design, stopped after 100 `ac` runs). Newton's first iterations from zero drove a PSP model to NaN, first through the chain of gates and then through the input stage's header, whose first linearised step put the rail far from any solution. The benches that start awake now give `.nodeset` values of the awake state for the sequencer's and the detector's nets and for both stages' headers, rails and collectors, relative to the supply where they follow it (`benches/harness.spice` and the block decks). The `wake` bench gives those of power-down. With enable high and the reference good the awake state is the only one, so the nodesets choose nothing. At the nominal corners the operating points now converge directly. The mismatch samples at the corners other than typical still step gmin, so the `ac` and `stability` benches use KLU, which took one `ac` run of a fast_cold sample from 22 to 4.4 s with identical phasors to 1e-10 (copies of that run, by hand). The model's offset deck of 30 bias copies uses KLU too, which took its operating point from 87 to 4.5 s.
+
+The output stage's header gave two more numerical failures. With a PMOS pull-up of 20 um on its gate, Newton failed at every operating point of the whole IP, and the 5 kohm rppd pull-up converges. As one instance of 120 fingers, the output stage alone (the cascade model's fixture) failed the first time step of some compression levels, at random levels and corners. The header is now four instances of 30 fingers, and the model runs a level whose transient stops short once more at half the step, and fails if it stops short again.
