@@ -117,12 +117,12 @@ The signed IP was run as its receiver will use it: with the reference absent and
      - Covered by
    * - With no reference the mirror's supply-fed share alone biases the stages at about 60%, and at fast_cold the HBTs sit at 1.67 V. No bench removes the reference.
      - serious
-     - The reference is specified as 1 mA within 10%. A reference detector with hysteresis holds the IP in power-down on a low reference. Built as a PMOS pair that compares the drop of a 200 ohm sense resistor with a supply-fed threshold, both from ``vb2``; it wakes the IP at @WAKE@ and puts it back to sleep at @SLEEP@ over the five corners (@RUN@).
-     - Row vce_reference (``modes`` bench: reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out), @VCE_REFERENCE@; the rows of the ``ac``, ``noise``, ``p1db`` and ``dc`` benches at 0.9 and 1.1 mA in ``signoff/vga_reference.toml``; the planted fault ``threshold_return``; the note "Reference detector".
+     - The reference is specified as 1 mA within 10%. A reference detector with hysteresis holds the IP in power-down on a low reference. Built as a PMOS pair that compares the drop of a 200 ohm sense resistor with a supply-fed threshold, both from ``vb2``; it wakes the IP at 0.57 to 0.78 mA and puts it back to sleep at 0.35 to 0.57 mA over the five corners (the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC)).
+     - Row vce_reference (``modes`` bench: reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out), 1.296 V at worst (fast_cold); the rows of the ``ac``, ``noise``, ``p1db`` and ``dc`` benches at 0.9 and 1.1 mA in ``signoff/vga_reference.toml``; the planted fault ``threshold_return``; the note "Reference detector".
    * - A -10 dBm burst at code 0 takes an input-stage HBT to 1.563 V at 1 GHz and 1.577 V at 250 MHz at fast_cold. The compression row only looks at the 1 dB point.
      - serious
      - The largest input is -10 dBm a half at every code and frequency of the band, with every HBT at 1.5 V or less up to it. Both rails now sit lower at the fast corners, by 0.15 V for the input stage and 0.1 V for the output stage, which became the limit at 250 MHz once the input stage was fixed.
-     - Row vce_overdrive (``overdrive`` bench: codes 0 and 7, 250 MHz and 1 GHz, onset on a zero crossing), @VCE_OVERDRIVE@; ``make overdrive-grid`` for every code and band frequency with the gain's recovery; the note "Headroom under overdrive".
+     - Row vce_overdrive (``overdrive`` bench: codes 0 and 7, 250 MHz and 1 GHz, onset on a zero crossing), 1.432 V at worst (fast_cold); ``make overdrive-grid`` for every code and band frequency with the gain's recovery; the note "Headroom under overdrive".
    * - At slow_cold the input stage's collector still falls with a time constant of about 280 ns a microsecond after the ramp, so the ``function`` bench read its code-7 gain on a drifting bias (0.832 dB against 0.948 dB settled). The note on the input stage's settling quoted a testbench that was not kept.
      - moderate
      - The ``function`` bench powers up in a run of its own, prints the bias settling time, and reads both gains in a second run from the settled operating point; its post script fails if the bias has not settled or the second run starts away from it. In ``make check`` of 2026-12-20 (started 10:06 UTC) the bias settles 678 to 1203 ns after the ramp and the code-7 gain at slow_cold is 0.876 dB. The remaining 0.1 dB against the ``ac`` bench is the 50 ps time step. The settling note now quotes that run.
@@ -142,7 +142,7 @@ The signed IP was run as its receiver will use it: with the reference absent and
    * - Power-down by cutting the bias alone puts the supply across every HBT, and the code pins' 50 kohm pull-downs draw 60 uA each at 2.7 V.
      - serious
      - PMOS headers in the collector rails, opened in power-down with the rails then held at vss, closed only after the bias is up; pull-downs of 1.6 Mohm rhigh on ``enable`` and the code pins. Built with the output stage's header opening first, because the input stage's falling collectors otherwise cut the output HBTs off through the interstage blocks while their rail is still charged.
-     - Rows powerdown_current, @POWERDOWN_CURRENT@, and vce_powerdown, @VCE_POWERDOWN@ (``modes`` bench); the note "Power-down and wake-up".
+     - Rows powerdown_current, 6.251 uA at worst (fast_hot), and vce_powerdown, 1.248 V at worst (fast_hot) (``modes`` bench); the note "Power-down and wake-up".
    * - A supply-fed share that follows the reference leaves no bias and the collectors at the supply when the reference is absent, and half the reference gives 1.57 to 1.95 V at fast_cold.
      - serious
      - Supply-fed share kept, with a PMOS switch that cuts it in power-down; the reference detector of the first case drives the power-down state.
@@ -150,7 +150,7 @@ The signed IP was run as its receiver will use it: with the reference absent and
    * - The band's larger coupling and feedback blocks raise the input stage's base settling to about 1.2 us at slow_cold, against a wake-up budget of 1 us.
      - serious
      - The settling time constant is a constraint of the band's fit; a speed-up of the base feeds after wake-up is allowed. Built for the landed blocks: switches across the input stage's base feeds while the bias comes up, and a weak rail hold so that the saturated HBTs draw no base current meanwhile. The band's larger blocks are later work.
-     - Row wake_up (``wake`` bench, 250 MHz), @WAKE_UP@.
+     - Row wake_up (``wake`` bench, 250 MHz), 512 ns at worst (slow_hot).
    * - The new rows as first planned would take about 60 core-minutes for the loop's residual at every corner and about 350 for the overdrive grid.
      - serious
      - A cost table per bench, new figures on runs that exist, samples at typical only except the locked step error, and long grids as make targets.

@@ -19,9 +19,15 @@ Each header is part of its rail resistance, 17 ohm for the input stage (40 finge
 
 ## Figures
 
-From the `modes` and `wake` benches of `make check` @RUN@:
+From the `modes` and `wake` benches of `make check` the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
 
-@TABLE@
+| Corner | Supply current in power-down (uA) | Highest Vce through power-down (V) | Wake-up (ns) | Input reflection asleep (dB) |
+|---|---|---|---|---|
+| typical | 3.7 | 0.959 | 448 | -2.0 |
+| slow_cold | 2.2 | 0.892 | 384 | -1.9 |
+| slow_hot | 3.0 | 0.805 | 512 | -2.1 |
+| fast_cold | 4.7 | 1.226 | 400 | -2.0 |
+| fast_hot | 6.3 | 1.248 | 480 | -2.1 |
 
 The `modes` bench is one transient of 18 us with no signal, the reference and `enable` from their own sources so that the supply current is the IP's own. The reference is absent until 3 us, ramps to 1.1 mA by 7 us, steps to 0.9 mA, and after power-down from 10 to 12 us ramps out from 13 to 17 us. The `wake` bench starts asleep from the operating point, reads the input reflection there, and raises `enable` at 50 ns with a -40 dBm tone at 250 MHz. The wake-up runs until the gain, over four periods at a time, stays within 0.1 dB of its value over the last 100 ns. The tone is at 250 MHz, one of the receiver's own IFs, because a 1 GHz tone needs four times the steps. The bias settles the same way at both.
 

@@ -13,9 +13,15 @@ The reference enters through a 200 ohm rppd sense resistor into `vb2`, the mirro
 
 ## Figures
 
-From the `modes` bench of `make check` @RUN@, the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
+From the `modes` bench of `make check` the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
 
-@TABLE@
+| Corner | Wakes at (mA) | Sleeps at (mA) | Highest Vce with the reference absent, ramped and falling (V) |
+|---|---|---|---|
+| typical | 0.666 | 0.449 | 1.249 |
+| slow_cold | 0.578 | 0.347 | 1.226 |
+| slow_hot | 0.571 | 0.357 | 1.231 |
+| fast_cold | 0.780 | 0.558 | 1.296 |
+| fast_hot | 0.772 | 0.569 | 1.293 |
 
 Every row holds at 0.9 and 1.1 mA at every corner (`signoff/vga_reference.toml`, the locked corners with the reference as a parameter and no mismatch samples). Between the thresholds and 0.9 mA the IP is awake on a low reference, and the `vce_reference` row covers that range on the falling ramp.
 
