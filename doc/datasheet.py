@@ -277,7 +277,7 @@ def gather(build):
 
 
 def sections(data, build, run, rc, rc_run):
-    filled = {"RUN": run, "RC_RUN": rc_run}
+    filled = {"RUN": run, "RC_RUN": rc_run or "none on this design"}
     signed = values(build / "vga" / "spec" / "values.csv")
     power = signed["power"]
     typical = data["typical"]
@@ -301,7 +301,11 @@ def sections(data, build, run, rc, rc_run):
         ["Corner"] + [f"code {code}, {megahertz} MHz (V)" for code, megahertz in OVERDRIVE_CASES],
         [[corner] + [number(entry["overdrive"][f"vce{code}_{megahertz}mhz_v"], 3) for code, megahertz in OVERDRIVE_CASES]
          for corner, entry in data.items()])
-    filled["RC"] = rc_table(CONFIGS["vga"], signed, [rc / "noise" / "spec", rc / "ac" / "spec"])
+    if rc_run:
+        filled["RC"] = rc_table(CONFIGS["vga"], signed, [rc / "noise" / "spec", rc / "ac" / "spec"])
+    else:
+        filled["RC"] = ("No run of `make rc-check` on this design is recorded, so no figure with wire resistance "
+                        "is given here.")
 
     filled["RECEIVER"] = table(
         ["Corner", "NF, model (dB)", "NF, transistors (dB)", "P1dB code 7, model (dBm)", "P1dB code 7, transistors (dBm)",
@@ -367,14 +371,14 @@ def fill(template, filled):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet and plots from the runs of make check.")
     parser.add_argument("--run", required=True, help="the run's name as the datasheet gives it")
-    parser.add_argument("--rc-run", required=True, help="the name of the run of make rc-check")
+    parser.add_argument("--rc-run", default="", help="the name of the run of make rc-check, if one was made")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--rc", type=Path, default=ROOT / "build" / "rc")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--images", type=Path, default=ROOT / "doc" / "img")
     arguments = parser.parse_args(argv)
-    if not arguments.run.strip() or not arguments.rc_run.strip():
-        print("Error: name both runs", file=sys.stderr)
+    if not arguments.run.strip():
+        print("Error: name the run", file=sys.stderr)
         return 1
     try:
         data = gather(arguments.build)

@@ -20,46 +20,53 @@ The IP is biased only while its `enable` pin is high and a reference detector fi
 
 ## Results
 
-The figures are from `make check` of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76), which ran `signoff run` on the four configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn.
+The figures are from the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), which ran `signoff run` on the five configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn. That run's only failure was a planted fault that its row did not see at one corner, which stands now in `signoff/pending` (see "Planted faults").
 
 | Quantity | Specification | Worst | Where |
 |---|---|---|---|
-| Gain at code 0 | 16.6 dB min | 18.96 dB (typical 20.74 dB) | slow_hot |
-| Step error against 3 dB a code | 0.3 dB max, 3 sigma | 0.219 dB | fast_cold, 30 samples |
-| Output offset | 15 mV max, 3 sigma | 9.5 mV | typical, 30 samples |
-| Noise figure at code 0 | 5.9 dB max | 5.45 dB (typical 4.23 dB) | slow_hot |
-| Noise figure, stretch | 4.5 dB max | 5.45 dB, missed (printed only) | slow_hot |
+| Gain at code 0 | 16.6 dB min | 18.82 dB (typical 20.68 dB) | slow_hot |
+| Step error against 3 dB a code | 0.3 dB max, 3 sigma | 0.205 dB | fast_cold, 30 samples |
+| Output offset | 15 mV max, 3 sigma | 7.9 mV | typical, 30 samples |
+| Noise figure at code 0 | 5.9 dB max | 5.47 dB (typical 4.24 dB) | slow_hot |
+| Noise figure, stretch | 4.5 dB max | 5.47 dB, missed (printed only) | slow_hot |
 | Input P1dB at code 7 | -10 dBm min | -2.68 dBm | slow_cold |
 | Gain imbalance at code 0 | 0.5 dB max, 3 sigma | 0.145 dB | typical, 30 samples |
-| Power | 80 mW max, typical | 70.4 mW | typical |
-| Highest HBT Vce, no signal | 1.5 V max | 1.194 V | fast_cold |
-| Highest HBT Vce at the compression point, codes 7 and 0 | 1.45 V max (project row) | 1.359 V | fast_cold |
-| Highest HBT Vce through power-up and both code changes | 1.45 V max (project row) | 1.295 V | fast_cold |
-| Gain at code 0 from the whole-IP transient | 16.6 dB min | 18.83 dB (typical 20.67 dB) | slow_hot |
-| Stability, Edwards-Sinsky mu, 10 MHz to 30 GHz | 1.0 min | 1.530 | fast_cold |
-| Model against transistors, largest gain difference at any code | 0.3 dB max | 2.0e-5 dB (model) | fast_cold |
-| Receiver sensitivity at the amplifier's input (project row) | -98.1 dBm max | -98.55 dBm (model) | slow_hot |
-| Receiver dynamic range, P1dB at code 7 less the sensitivity (project row) | 88.1 dB min | 97.6 dB (model), against 76.6 dB for the fixed amplifier | slow_cold |
+| Power | 80 mW max, typical | 71.2 mW | typical |
+| Highest HBT Vce, no signal | 1.5 V max | 1.051 V | fast_cold |
+| Highest HBT Vce at the compression point, codes 7 and 0 | 1.45 V max (project row) | 1.264 V | fast_cold |
+| Highest HBT Vce through power-up and both code changes | 1.45 V max (project row) | 1.220 V | fast_cold |
+| Gain at code 0 from the whole-IP transient | 16.6 dB min | 18.63 dB (typical 20.56 dB) | slow_hot |
+| Stability, Edwards-Sinsky mu, 10 MHz to 30 GHz | 1.0 min | 1.528 | fast_cold |
+| Model against transistors, largest gain difference at any code | 0.3 dB max | 3.9e-5 dB (model) | slow_hot |
+| Receiver sensitivity at the amplifier's input (project row) | -98.1 dBm max | -98.53 dBm (model) | slow_hot |
+| Receiver dynamic range, P1dB at code 7 less the sensitivity (project row) | 88.1 dB min | 97.5 dB (model), against 76.6 dB for the fixed amplifier | slow_cold |
+| Highest HBT Vce with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out (project row) | 1.45 V max | 1.296 V | fast_cold |
+| Highest HBT Vce under a -10 dBm burst, codes 0 and 7, 250 MHz and 1 GHz (project row) | 1.5 V max | 1.432 V | fast_cold |
+| Supply current in power-down, besides the reference and the pins' pull-downs (project row) | 10 uA max | 6.3 uA | fast_hot |
+| Highest HBT Vce through power-down entry, power-down and wake-up (project row) | 1.45 V max | 1.248 V | fast_hot |
+| Wake-up from enable high to the gain within 0.1 dB, 250 MHz (project row) | 1 us max | 512 ns | slow_hot |
 
 Other figures of the same run, which no row judges:
 
 | Quantity | Figure | Bench |
 |---|---|---|
-| Input P1dB at code 0 | -23.99 to -20.53 dBm | `p1db` |
-| Bias settling after power-up, the input stage's collectors to within 1 mV | 678 to 1203 ns after the ramp | `function` |
-| Gain at code 7, on the settled bias | -2.12 to 1.13 dB | `function` |
-| Settling of the gain after code 7 to 0, to 0.1 dB | 192 to 288 ns | `function` |
+| Input P1dB at code 0 | -24.00 to -20.60 dBm | `p1db` |
+| Bias settling after power-up, the input stage's collectors to within 1 mV | 764 to 1235 ns after the ramp | `function` |
+| Gain at code 7, on the settled bias | -2.25 to 1.10 dB | `function` |
+| Settling of the gain after code 7 to 0, to 0.1 dB | 188 to 244 ns | `function` |
+| Reference at which the IP wakes, rising, and sleeps, falling | 0.57 to 0.78 mA, and 0.35 to 0.57 mA | `modes` |
+| Input reflection in power-down | -2.1 to -1.9 dB | `wake` |
 
-The whole IP's input reflection, the worst over the eight codes, is -6.6 dB at slow_hot and -7.2 dB at typical (`ac` bench, five corners, with both cells extracted). This misses the plan's aim of -10 dB, and it stands in `signoff/pending` (see the note "Input reflection of the IP" in `doc/`).
+The whole IP's input reflection, the worst over the eight codes, is -6.5 dB at slow_hot and -7.2 dB at typical (`ac` bench, five corners, with both cells extracted). This misses the plan's aim of -10 dB, and it stands in `signoff/pending` (see the note "Input reflection of the IP" in `doc/`).
 
-The signed rows extract capacitance only. With the wire resistance of both drawn cells extracted as well (`make rc-check` of 2026-12-20, started 09:58 UTC), the noise figure at slow_hot is 5.60 dB, the step error 0.203 dB at 3 sigma at fast_cold and the gain 19.04 dB at slow_hot, so every row that those runs measure keeps its margin. The datasheet sets each figure beside the signed one.
+The signed rows extract capacitance only. `make rc-check`, which adds the wire resistance of both drawn cells, was last completed on the design before power-down (2026-12-20, started 09:58 UTC), where every row kept its margin. On this design it was started and stopped before its runs finished, so no wire-resistance figure of this design is recorded.
 
 ### Drawn cells
 
 | Cell | Size | DRC | LVS | Own row | Figure, extracted |
 |---|---|---|---|---|---|
-| `vga_attenuator` | 627 x 448 um | 0 errors | match | step error into the input stage, 0.3 dB max | 0.160 dB (slow_cold) |
-| `vga_input_stage` | 451 x 192 um | 0 errors | match | stage gain, 16 dB min | 16.97 dB (slow_hot) |
+| `vga_attenuator` | 627 x 448 um | 0 errors | match | step error into the input stage, 0.3 dB max | 0.152 dB (slow_cold) |
+| `vga_input_stage` | 451 x 192 um | 0 errors | match | stage gain, 16 dB min | 16.88 dB (slow_hot) |
 
 ![vga_attenuator](doc/img/vga_attenuator.png)
 
@@ -69,7 +76,7 @@ The pictures are made by `layout/plot.py` from the GDS that `make layout` builds
 
 ### Crossed corners
 
-`signoff/vga_crossed.toml` runs the short benches at twelve crossings of the specification's ranges (slow parts at the high supply, fast parts at the low supply, passives against transistors and the switches skewed), with both Vce rows at 1.45 V. Every row is met there. The highest Vce under signal is 1.395 V, with fast passives against slow transistors at 2.7 V and 85 C. The figures of every crossing are in the note "Crossed corners" in `doc/`.
+`signoff/vga_crossed.toml` runs the short benches at twelve crossings of the specification's ranges (slow parts at the high supply, fast parts at the low supply, passives against transistors and the switches skewed), with both Vce rows at 1.45 V. Every row is met there. The highest Vce under signal is 1.270 V, with fast passives against slow transistors at 2.7 V and 85 C. The figures of every crossing are in the note "Crossed corners" in `doc/`.
 
 ### Planted faults
 
@@ -78,6 +85,8 @@ The pictures are made by `layout/plot.py` from the GDS that `make layout` builds
 | A back-termination written 6 um wide for 60 um | `tests/faults/termination_width.patch` | row gain |
 | The output stage's base stoppers written 16.55 um long for 1.655 um, which moves the model's noise figure and sensitivity | `tests/faults/base_stopper_length.patch` | row noise_figure |
 | The 12 dB series arm drawn as two rppd of half length in series, which LVS merges back | `tests/faults/split_series_arm.patch` | row attenuator_step_error |
+| The delay between the headers opening and the bias lines falling drawn a tenth of its resistor, so the bias falls while the input stage's header is still open | `tests/faults/sleep_delay_length.patch` | row vce_powerdown |
+| The detector's threshold divider returned to vss instead of `vb2`, so the IP wakes with no reference and never sleeps again | `tests/faults/threshold_return.patch` | row powerdown_current at four corners; its run at fast_cold stops with 'timestep too small', so signoff does not count it as caught, and it stands in `signoff/pending` as a listed miss |
 
 ## Running it
 
@@ -97,22 +106,27 @@ make check
 
 ### Run time
 
-CI may run on a machine of 2 cores within two hours, so a whole `make check` is held to 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock. A clean clone of 5e9770c ran `.ci/run` with an empty HOME on 8 cores on 2026-12-20 (started 10:21 UTC), and its `make check` took 49.8 core-minutes (2942 s user, 46 s system) and 571 s. The table gives each bench's share of that run, summed over the four configurations and the planted faults from the time that each run's folder was being written, which is its CPU time because every run is one single-threaded process.
+CI may run on a machine of 2 cores within two hours, so a whole `make check` is meant to stay within 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock.
+
+This design misses that cap. The clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC, 8 cores) took 117.1 core-minutes in `make check` (6902 s user, 122 s system) and 1360 s, against 49.8 before power-down. An interrupted `make rc-check` ran beside it at low priority throughout, so its wall-time shares below are high and its CPU time may be too. The power-down sequencer, the detector and the headers add about 45 PSP instances to the 60 of the attenuator, which makes every transient step of the whole IP about twice as dear, and the operating points of the mismatch samples at the corners other than typical fall back to gmin stepping. The counts were cut where a row keeps its figure (levels 9 to 14 and 8 ns at 25 ps in `p1db`, a tone run of 650 ns in `function`, 15 ns bursts, KLU in `ac` and `stability`), which was not enough. The table gives each bench's share of that run, from the time that each run's folder was being written:
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `ac` | 172 | 16.1 | 5 corners, 150 mismatch samples, 5 runs of a planted fault and 12 crossings; 8 codes a run, stepped with `alter` in one parsed netlist |
-| `p1db` | 17 | 10.9 | 5 corners and 12 crossings; codes 7 and 0, 9 levels each (the small-signal level and the 8 around the compression), 10 ns at 20 ps |
-| `function` | 5 | 8.8 | 5 corners; a power-up run of 6 us whose steps may grow to 10 ns, then a tone run of 1.1 us at 50 ps |
-| `model` | 5 | 6.6 | 5 corners; compression sweeps of 10 levels a stage and 4 for the attenuator, at 20 ps |
-| `dc` | 47 | 1.7 | 5 corners, 30 mismatch samples and 12 crossings; 4 us whose steps may grow to 10 ns |
-| `attenuator_loaded` | 10 | 1.7 | 5 corners and 5 runs of the layout fault |
-| `stability` | 17 | 0.9 | 5 corners and 12 crossings |
-| `noise` | 22 | 0.4 | 5 corners, 5 runs of a planted fault and 12 crossings |
-| `input_stage` | 5 | 0.1 | 5 corners |
-| all benches | 300 | 47.2 | |
+| `p1db` | 27 | 31.5 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, 7 levels each (the small-signal level and levels 9 to 14), 8 ns at 25 ps |
+| `model` | 5 | 22.3 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps |
+| `ac` | 182 | 22.1 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
+| `function` | 5 | 15.0 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
+| `dc` | 57 | 7.6 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
+| `modes` | 10 | 6.3 | 5 corners and 5 runs of a planted fault; 18 us with no signal, steps up to 5 ns |
+| `wake` | 5 | 5.7 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
+| `attenuator_loaded` | 10 | 4.6 | 5 corners and 5 runs of the layout fault |
+| `overdrive` | 5 | 2.4 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `noise` | 32 | 2.1 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
+| `stability` | 17 | 1.4 | 5 corners and 12 crossings |
+| `input_stage` | 5 | 0.3 | 5 corners |
+| all benches | 360 | 121.4 | |
 
-The other 2.6 core-minutes are signoff itself, DRC, LVS, the extractions, the layout script and the tests. The figures of this README are from a `make check` of 103ba76, which has the same benches and circuits (started 10:06 UTC), and took 46.2 core-minutes. The same measurement of the design as it was before these counts were set (ffae49e, started 09:38 UTC on the same machine, with other simulations running beside it) took 94.8 core-minutes and 1027 s. The note "Run time" in `doc/` gives what each change saved and how far it moved the figures.
+The fault `sleep_delay_length` of the current design adds 5 `modes` runs that this table does not hold. The note "Run time" in `doc/` gives the earlier cuts.
 
 Longer design targets, not run by CI:
 
@@ -121,6 +135,7 @@ Longer design targets, not run by CI:
 | `make attenuator-corners` | the attenuator alone between 50-ohm ends at the five corners |
 | `make compare-switch` | one drawn bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist, both states, five corners |
 | `make compare-attenuator` | the attenuator into the input stage, schematic against extracted, five corners |
+| `make overdrive-grid` | a -10 dBm burst at every code at 163 MHz, 250 MHz, 1 GHz and 2 GHz, five corners, with the gain's recovery after it; over an hour on five cores (see the note "Overdrive grid") |
 | `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), about 42 core-minutes |
 | `make datasheet RUN="..." RC_RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff` and the last `make rc-check` left in `build/rc`, with RUN and RC_RUN naming those runs; it needs matplotlib, which CI does not install |
 
@@ -132,6 +147,6 @@ Longer design targets, not run by CI:
 | `layout/` | `vga_core.py`, the layout script, `merge_fingers.py`, which merges the extracted fingers, and `plot.py` |
 | `model/` | the cascade model: `cascade.py`, the two-port and cascade formulas, `vga.py`, the amplifier's cascade, `blocks.py`, the block simulations, `bench.py`, the command bench, and `fixtures/`, each block's surroundings |
 | `benches/` | plain ngspice decks, one a bench, `vga.benches.toml` with the benches and `vga.common.toml` with the cells that the configurations share, `post.py` and `measure.py` for the figures that need arithmetic, and `cost.py`, which sums each bench's runs and core-minutes |
-| `signoff/` | `vga.toml` (every locked row), `vga_crossed.toml`, `vga_attenuator.toml`, `vga_input_stage.toml`, the locked `vga.limits.toml`, `compare/` for the switch comparison, `rc/` for the wire-resistance cross-check, and `pending` |
+| `signoff/` | `vga.toml` (every locked row), `vga_reference.toml` (the rows of the short benches at 0.9 and 1.1 mA of reference), `vga_crossed.toml`, `vga_attenuator.toml`, `vga_input_stage.toml`, the locked `vga.limits.toml`, `compare/` for the switch comparison, `rc/` for the wire-resistance cross-check, and `pending` |
 | `tests/` | tests of the measurement code, the model, the datasheet's arithmetic, the finger merge and the kit's rppd noise, and the planted faults in `faults/` |
 | `doc/` | the datasheet and its generator and template (`datasheet.md`, `datasheet.py`, `datasheet.in.md`), design notes, the design review table and the notes on design failures |

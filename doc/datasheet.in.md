@@ -121,7 +121,7 @@ The largest input, as the available power of one half's source, at which every H
 
 ## Wire resistance
 
-The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure below is from @RC_RUN@ and stands beside the signed figure of the same corner.
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: @RC_RUN@.
 
 @RC@
 

@@ -2,9 +2,9 @@
 
 # kerbel IF VGA, IHP SG13G2
 
-The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical it gives 20.7 dB at code 0 with a noise figure of 4.2 dB, and draws 70 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
+The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical it gives 20.7 dB at code 0 with a noise figure of 4.2 dB, and draws 71 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
 
-Every figure below comes from one run, make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
+Every figure below comes from one run, the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
 
 | Source | Meaning |
 |---|---|
@@ -18,8 +18,9 @@ Every figure below comes from one run, make check of 2026-12-20 (started 10:06 U
 |---|---|---|
 | `inp`, `inn` | input | signal input, one half each, 50 ohm, AC-coupled inside, DC at 0 V |
 | `outp`, `outn` | output | signal output, one half each, 50-ohm back-terminated collectors at about 1.1 V (typical), to be AC-coupled into the load |
-| `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 50 kohm to `vss` inside so that an open pin reads 0 |
-| `iref` | input | bias reference, 1 mA sunk from a current source at the supply |
+| `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 1.6 Mohm to `vss` inside so that an open pin reads 0 |
+| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside |
+| `iref` | input | bias reference, 1 mA within 10% sunk from a current source at the supply, at about 1.2 V; sunk to `vss` in power-down |
 | `vdd` | supply | 2.3 to 2.7 V |
 | `vss` | ground | |
 
@@ -31,7 +32,8 @@ Every figure below comes from one run, make check of 2026-12-20 (started 10:06 U
 | Temperature | -40 to 85 C, 27 C typical |
 | Signal frequency of the rows | 1 GHz |
 | Source and load | 50 ohm on each half, the load behind a DC block |
-| Reference | 1 mA into `iref` |
+| Reference | 1 mA into `iref`, 0.9 to 1.1 mA |
+| Largest input | -10 dBm a half, every code |
 | Corners | typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss with rppd, MIM and HBT wcs, 2.3 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 85 C) |
 
 Gain against code, with the attenuation of the code pins adding up:
@@ -53,23 +55,28 @@ Every row of the specification and the project's own rows, at the worst of the f
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.96 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.219 dB | fast_cold, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | -9.521 mV | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.453 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.682 dBm | slow_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1446 dB | typical, 3sigma of 30 samples | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 70.38 mW | typical | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.194 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.67 dB | typical | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.83 dB | slow_hot | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.53 | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 1.966e-05 dB | fast_cold | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.359 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.295 V | fast_cold | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.55 dBm | slow_hot | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.56 dB | slow_cold | model | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.82 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.2047 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | -7.921 mV | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.676 dBm | slow_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1451 dB | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 71.2 mW | typical | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.051 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.56 dB | typical | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.63 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.528 | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 3.91e-05 dB | slow_hot | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.264 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.22 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_reference`: highest collector-emitter voltage of any HBT with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out, enable high | at most 1.45 V | 1.296 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_overdrive`: highest collector-emitter voltage of any HBT under a -10 dBm burst a half from a zero crossing, codes 0 and 7, 250 MHz and 1 GHz | at most 1.5 V | 1.432 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `powerdown_current`: supply current in power-down, with the reference absent and with it forced, besides the reference and the pins' pull-downs | at most 10 uA | 6.251 uA | fast_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_powerdown`: highest collector-emitter voltage of any HBT through power-down entry, power-down and wake-up | at most 1.45 V | 1.248 V | fast_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `wake_up`: time from enable high to the gain at code 0 within 0.1 dB of its final value, 250 MHz | at most 1000 ns | 512 ns | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.53 dBm | slow_hot | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.54 dB | slow_cold | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
 
 ![Gain against code](img/gain_vs_code.png)
 
@@ -87,11 +94,11 @@ The receiver's budget uses a 1 MHz noise bandwidth and 10 dB of required SNR, so
 
 | Corner | NF, model (dB) | NF, transistors (dB) | P1dB code 7, model (dBm) | P1dB code 7, transistors (dBm) | Sensitivity (dBm) | Dynamic range (dB) | Over the fixed amplifier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 4.23 | 4.23 | -1.17 | -1.03 | -99.8 | 98.6 | 22.0 |
-| slow_cold | 3.45 | 3.45 | -2.99 | -2.68 | -100.5 | 97.6 | 21.0 |
-| slow_hot | 5.45 | 5.45 | -0.56 | -0.30 | -98.5 | 98.0 | 21.4 |
-| fast_cold | 3.06 | 3.06 | -1.35 | -1.23 | -100.9 | 99.6 | 23.0 |
-| fast_hot | 4.84 | 4.84 | 0.80 | 0.75 | -99.2 | 100.0 | 23.4 |
+| typical | 4.24 | 4.24 | -1.19 | -1.03 | -99.8 | 98.6 | 22.0 |
+| slow_cold | 3.46 | 3.46 | -3.00 | -2.68 | -100.5 | 97.5 | 20.9 |
+| slow_hot | 5.47 | 5.47 | -0.63 | -0.28 | -98.5 | 97.9 | 21.3 |
+| fast_cold | 3.07 | 3.07 | -1.36 | -1.25 | -100.9 | 99.6 | 23.0 |
+| fast_hot | 4.86 | 4.86 | 0.77 | 0.74 | -99.1 | 99.9 | 23.3 |
 
 The model composes the attenuator at each code, the input stage and the output stage as differential two-ports at 1 GHz, each simulated with its bias at the run's corner. Gain is the chain-matrix cascade between 50-ohm ends. The noise figure is the Friis cascade of each block's noise factor, simulated behind the output impedance of what precedes it. Compression is the cascaded input P1dB of the two stages, each swept between its real source and load. The attenuator is swept too, from -20 dBm to 10 dB above the stages' point. Where its gain falls by 1 dB within that sweep, its point joins the cascade. Otherwise the cascade takes it as linear, and the table below gives its gain change at the top of the sweep. The offset is three standard deviations of 30 separate copies of the output stage, each with its own mirror, under the kit's mismatch models. The input stage's offset does not reach the output, because the output stage is AC-coupled.
 
@@ -99,11 +106,11 @@ Model against transistors, beyond the gain that the agreement row holds:
 
 | Corner | Largest gain difference (dB) | P1dB code 0, model (dBm) | P1dB code 0, transistors (dBm) | Attenuator's gain change at its sweep's top, code 7 (dB) | Offset of the output stage, model (mV, 3 sigma) |
 |---|---|---|---|---|---|
-| typical | 1.5e-05 | -22.16 | -22.31 | 0.43 | 7.1 |
-| slow_cold | 1.4e-05 | -24.01 | -23.99 | 0.61 | 6.2 |
-| slow_hot | 1.7e-05 | -21.57 | -21.88 | 0.07 | 7.5 |
-| fast_cold | 2e-05 | -22.33 | -22.39 | 0.54 | 6.0 |
-| fast_hot | 1.7e-05 | -20.19 | -20.54 | 0.13 | 8.1 |
+| typical | 2.8e-05 | -22.16 | -22.35 | 0.43 | 8.4 |
+| slow_cold | 3.2e-05 | -24.01 | -24.00 | 0.61 | 7.3 |
+| slow_hot | 3.9e-05 | -21.60 | -21.91 | 0.08 | 8.9 |
+| fast_cold | 2.5e-05 | -22.33 | -22.43 | 0.54 | 7.0 |
+| fast_hot | 2.8e-05 | -20.21 | -20.60 | 0.13 | 9.4 |
 
 The whole IP's output offset from the transistors is the `offset` row above (typical, 30 samples).
 
@@ -115,9 +122,9 @@ Differential input reflection at 1 GHz, in dB, at each code. The plan aimed at -
 |---|---|---|---|---|---|---|---|---|
 | typical | -7.2 | -9.9 | -10.1 | -11.8 | -8.3 | -10.7 | -10.4 | -12.0 |
 | slow_cold | -7.4 | -10.1 | -10.3 | -12.1 | -8.1 | -10.7 | -10.5 | -12.3 |
-| slow_hot | -6.6 | -8.7 | -8.8 | -9.9 | -7.5 | -9.2 | -8.9 | -10.0 |
+| slow_hot | -6.5 | -8.6 | -8.8 | -9.9 | -7.5 | -9.2 | -8.9 | -10.0 |
 | fast_cold | -7.2 | -9.9 | -10.6 | -12.1 | -8.9 | -11.3 | -11.2 | -12.6 |
-| fast_hot | -7.0 | -9.8 | -10.0 | -11.7 | -8.5 | -10.7 | -10.3 | -12.0 |
+| fast_hot | -7.0 | -9.7 | -10.0 | -11.7 | -8.5 | -10.7 | -10.3 | -12.0 |
 
 ## IF band
 
@@ -125,13 +132,51 @@ The band edges where the differential gain falls 3 dB under its value at 1 GHz, 
 
 | Corner | code 0, low (MHz) | code 0, high (GHz) | code 7, low (MHz) | code 7, high (GHz) |
 |---|---|---|---|---|
-| typical | 252 | 2.06 | 223 | 2.40 |
-| slow_cold | 248 | 1.88 | 233 | 2.18 |
-| slow_hot | 158 | 1.76 | 77 | 2.02 |
-| fast_cold | 321 | 2.56 | 282 | 3.02 |
-| fast_hot | 211 | 2.31 | 95 | 2.72 |
+| typical | 248 | 2.04 | 217 | 2.38 |
+| slow_cold | 245 | 1.87 | 229 | 2.16 |
+| slow_hot | 148 | 1.75 | 71 | 2.00 |
+| fast_cold | 319 | 2.54 | 279 | 3.00 |
+| fast_hot | 204 | 2.29 | 93 | 2.70 |
 
 ![Gain against frequency at codes 0 and 7](img/frequency.png)
+
+## Power-down and the reference
+
+The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its final value, read at 250 MHz in the `wake` bench.
+
+| Corner | Wakes at (mA) | Sleeps at (mA) | Power-down current (uA) | Highest Vce, reference (V) | Highest Vce, power-down (V) | Wake-up (ns) | Input reflection asleep (dB) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.666 | 0.449 | 3.7 | 1.249 | 0.959 | 448 | -2.0 |
+| slow_cold | 0.578 | 0.347 | 2.2 | 1.226 | 0.892 | 384 | -1.9 |
+| slow_hot | 0.571 | 0.357 | 3.0 | 1.231 | 0.805 | 512 | -2.1 |
+| fast_cold | 0.780 | 0.558 | 4.7 | 1.296 | 1.226 | 400 | -2.0 |
+| fast_hot | 0.772 | 0.569 | 6.3 | 1.293 | 1.248 | 480 | -2.1 |
+
+Every row of the `ac`, `noise`, `p1db` and `dc` benches also holds at both ends of the reference's range at the five corners, without mismatch samples (`signoff/vga_reference.toml`):
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| `gain_reference`: transducer gain at code 0, 1 GHz, at both ends of the reference's range | at least 16.6 dB | 18.53 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `step_error_reference`: largest error of any code's gain against its nominal 3 dB step, no mismatch | at most 0.3 dB | 0.1334 dB | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `imbalance_reference`: gain of the positive half less that of the negative half at code 0, no mismatch | -0.5 to 0.5 dB | 0.03854 dB | fast_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `noise_figure_reference`: noise figure at code 0, 1 GHz | at most 5.9 dB | 5.527 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `p1db_reference`: input 1 dB compression point at code 7, 1 GHz | at least -10 dBm | -3.012 dBm | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_signal_reference`: highest collector-emitter voltage of any HBT at the compression point, codes 7 and 0 | at most 1.45 V | 1.322 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `offset_reference`: differential DC output offset, no mismatch | -15 to 15 mV | 1.667e-09 mV | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `power_reference`: supply power, no signal | at most 80 mW | 74.37 mW | typical_1m1 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_reference_static`: highest collector-emitter voltage of any HBT, no signal | at most 1.5 V | 1.112 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+
+## Overdrive
+
+The highest Vce of any HBT under a -10 dBm burst a half that starts on a zero crossing, from the `overdrive` bench. The specification's limit is 1.5 V. Every code at the four frequencies of the band is in the note "Overdrive grid" (`make overdrive-grid`).
+
+| Corner | code 0, 250 MHz (V) | code 0, 1000 MHz (V) | code 7, 250 MHz (V) | code 7, 1000 MHz (V) |
+|---|---|---|---|---|
+| typical | 1.233 | 1.145 | 0.914 | 0.913 |
+| slow_cold | 1.066 | 1.014 | 0.892 | 0.892 |
+| slow_hot | 1.053 | 0.967 | 0.805 | 0.805 |
+| fast_cold | 1.432 | 1.417 | 1.129 | 1.113 |
+| fast_hot | 1.392 | 1.297 | 1.029 | 1.025 |
 
 ## Gain settling
 
@@ -139,11 +184,11 @@ From the `function` bench. The whole IP first powers up at code 7 with no signal
 
 | Corner | Bias settled after the ramp (ns) | Gain at code 7 (dB) | Gain at code 0 (dB) | Settling to 0.1 dB (ns) |
 |---|---|---|---|---|
-| typical | 889 | -0.26 | 20.67 | 228 |
-| slow_cold | 1203 | 0.88 | 21.83 | 248 |
-| slow_hot | 942 | -2.12 | 18.83 | 288 |
-| fast_cold | 759 | 1.13 | 22.04 | 192 |
-| fast_hot | 678 | -1.26 | 19.65 | 228 |
+| typical | 984 | -0.32 | 20.56 | 216 |
+| slow_cold | 1235 | 0.81 | 21.71 | 204 |
+| slow_hot | 1033 | -2.25 | 18.63 | 244 |
+| fast_cold | 893 | 1.10 | 21.98 | 188 |
+| fast_hot | 764 | -1.32 | 19.55 | 220 |
 
 ## Headroom
 
@@ -151,25 +196,17 @@ The largest input, as the available power of one half's source, at which every H
 
 | Corner | code 0, highest Vce in the sweep (V) | code 0, largest input (dBm) | code 7, highest Vce in the sweep (V) | code 7, largest input (dBm) |
 |---|---|---|---|---|
-| typical | 1.270 | above -14.0 | 1.280 | above 6.0 |
-| slow_cold | 1.163 | above -14.0 | 1.178 | above 6.0 |
-| slow_hot | 1.076 | above -14.0 | 1.050 | above 6.0 |
-| fast_cold | 1.511 | -14.5 | 1.518 | 5.3 |
-| fast_hot | 1.380 | above -14.0 | 1.386 | above 6.0 |
+| typical | 1.127 | above -16.0 | 1.109 | above 4.0 |
+| slow_cold | 0.965 | above -16.0 | 0.956 | above 4.0 |
+| slow_hot | 0.953 | above -16.0 | 0.933 | above 4.0 |
+| fast_cold | 1.324 | above -16.0 | 1.324 | above 4.0 |
+| fast_hot | 1.276 | above -16.0 | 1.256 | above 4.0 |
 
 ## Wire resistance
 
-The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure below is from make rc-check of 2026-12-20 (started 09:58 UTC) and stands beside the signed figure of the same corner.
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: none on this design.
 
-| Row | Where | Limit | Signed | With wire resistance | Margin with wire resistance |
-|---|---|---|---|---|---|
-| `gain` | fast_cold | at least 16.6 dB | 22.07 dB | 22.21 dB | 5.612 dB |
-| `gain` | slow_hot | at least 16.6 dB | 18.96 dB | 19.04 dB | 2.442 dB |
-| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | 0.219 dB | 0.2027 dB | 0.09729 dB |
-| `step_error` | slow_hot, 3sigma of 30 samples | at most 0.3 dB | 0.171 dB | 0.09896 dB | 0.201 dB |
-| `noise_figure` | slow_hot | at most 5.9 dB | 5.453 dB | 5.595 dB | 0.3047 dB |
-| `imbalance` | fast_cold, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1326 dB | 0.3674 dB |
-| `imbalance` | slow_hot, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1273 dB | 0.3727 dB |
+No run of `make rc-check` on this design is recorded, so no figure with wire resistance is given here.
 
 ## Crossed corners
 
@@ -177,13 +214,13 @@ The rows above extract capacitance only. `make rc-check` extracts both drawn cel
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.49 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1174 dB | slow_passives_fast_hot_2v3 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.356 dB | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.051 dBm | slow_passives_fast_cold_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 1.136 V | mos_fs_cold_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.395 V | fast_passives_slow_hot_2v7 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.539 | fast_cold_2v3 | core extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.39 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1233 dB | slow_passives_fast_hot_2v3 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.377 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.038 dBm | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 0.9849 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.27 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.537 | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
 
 ## Drawn cells
 
@@ -191,11 +228,11 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1602 dB | slow_cold | extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1523 dB | slow_cold | extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.97 dB | slow_hot | extracted | make check of 2026-12-20 (started 10:06 UTC, a clean clone of 103ba76) |
+| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.88 dB | slow_hot | extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
 
 ![vga_attenuator](img/vga_attenuator.png)
 
