@@ -108,25 +108,25 @@ make check
 
 CI may run on a machine of 2 cores within two hours, so a whole `make check` is meant to stay within 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock.
 
-This design misses that cap. The clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC, 8 cores) took 117.1 core-minutes in `make check` (6902 s user, 122 s system) and 1360 s, against 49.8 before power-down. An interrupted `make rc-check` ran beside it at low priority throughout, so its wall-time shares below are high and its CPU time may be too. The power-down sequencer, the detector and the headers add about 45 PSP instances to the 60 of the attenuator, which makes every transient step of the whole IP about twice as dear, and the operating points of the mismatch samples at the corners other than typical fall back to gmin stepping. The counts were cut where a row keeps its figure (levels 9 to 14 and 8 ns at 25 ps in `p1db`, a tone run of 650 ns in `function`, 15 ns bursts, KLU in `ac` and `stability`), which was not enough. The table gives each bench's share of that run, from the time that each run's folder was being written:
+This design misses that cap. The clean-clone `.ci/run` of f07ad20 (2026-12-20, started 18:30 UTC, 8 cores, nothing else running) exited 0 and its `make check` took 120.1 core-minutes (7084 s user, 123 s system) and 1315 s, against 49.8 before power-down. The power-down sequencer, the detector and the headers add about 45 PSP instances to the 60 of the attenuator, which makes every transient step of the whole IP about twice as dear, and the operating points of the mismatch samples at the corners other than typical fall back to gmin stepping. The counts were cut where a row keeps its figure (levels 9 to 14 and 8 ns at 25 ps in `p1db`, a tone run of 650 ns in `function`, 15 ns bursts, KLU in `ac` and `stability`), which was not enough. The table gives each bench's share of that run, from the time that each run's folder was being written:
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `p1db` | 27 | 31.5 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, 7 levels each (the small-signal level and levels 9 to 14), 8 ns at 25 ps |
-| `model` | 5 | 22.3 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps |
-| `ac` | 182 | 22.1 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
-| `function` | 5 | 15.0 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
-| `dc` | 57 | 7.6 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
-| `modes` | 10 | 6.3 | 5 corners and 5 runs of a planted fault; 18 us with no signal, steps up to 5 ns |
-| `wake` | 5 | 5.7 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
+| `p1db` | 27 | 26.7 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, 7 levels each (the small-signal level and levels 9 to 14), 8 ns at 25 ps |
+| `model` | 5 | 22.0 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps |
+| `ac` | 182 | 20.0 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
+| `function` | 5 | 15.1 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
+| `modes` | 15 | 9.4 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
+| `dc` | 57 | 7.0 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
+| `wake` | 5 | 5.9 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
 | `attenuator_loaded` | 10 | 4.6 | 5 corners and 5 runs of the layout fault |
-| `overdrive` | 5 | 2.4 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
-| `noise` | 32 | 2.1 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
-| `stability` | 17 | 1.4 | 5 corners and 12 crossings |
-| `input_stage` | 5 | 0.3 | 5 corners |
-| all benches | 360 | 121.4 | |
+| `overdrive` | 5 | 2.1 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `noise` | 32 | 1.9 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
+| `stability` | 17 | 1.2 | 5 corners and 12 crossings |
+| `input_stage` | 5 | 0.2 | 5 corners |
+| all benches | 365 | 116.1 | |
 
-The fault `sleep_delay_length` of the current design adds 5 `modes` runs that this table does not hold. The note "Run time" in `doc/` gives the earlier cuts.
+In that run every row was met, `vga.toml` ended in SIGNOFF OPEN because of the planted fault that stands in `signoff/pending` as a listed miss, and the other four configurations ended in SIGNOFF PASS. The figures of this README are from the run of 5217efe named above, which has the same circuits and benches.
 
 Longer design targets, not run by CI:
 

@@ -37,4 +37,4 @@ Every other row's worst figure was the same as before to its printed digits, exc
 
 The power-down sequencer, the reference detector and the rail headers add about 45 PSP instances to the 60 of the merged attenuator. A transient step of the whole IP then costs about twice as much: one `p1db` run took 89 to 100 s against 38 s before, and a tone run of the `function` bench 215 s against 95 s (runs of `make check` on 2026-12-20, started 16:12 UTC, with other simulations beside it). The mismatch samples' operating points at the corners other than typical also fall back to gmin stepping, which KLU in the `ac` and `stability` benches brought from about 22 to 4.4 s an `ac` run.
 
-The counts were then cut where the rows keep their figures. `p1db` runs levels 9 to 14 only, for 8 ns at 25 ps, since every 1 dB point of the locked corners, the crossings and the reference's range fell between levels 10 and 13, and the code-7 point moved by 0.008 dB at typical. The `function` tone run ends at 650 ns, the `overdrive` bursts last 15 ns and the `wake` run 850 ns. The clean-clone `.ci/run` of 5217efe (started 17:58 UTC) still took 117.1 core-minutes in `make check`, with an interrupted `make rc-check` beside it, over the cap of 100.
+The counts were then cut where the rows keep their figures. `p1db` runs levels 9 to 14 only, for 8 ns at 25 ps, since every 1 dB point of the locked corners, the crossings and the reference's range fell between levels 10 and 13, and the code-7 point moved by 0.008 dB at typical. The `function` tone run ends at 650 ns, the `overdrive` bursts last 15 ns and the `wake` run 850 ns. The clean-clone `.ci/run` of f07ad20 (started 18:30 UTC, nothing else running) still took 120.1 core-minutes in `make check`, over the cap of 100.
