@@ -13,7 +13,7 @@ The junctions forward-bias by 0.23 V at most, at slow_cold in the output stage, 
 
 ## Figures
 
-The `overdrive` bench drives a -10 dBm burst a half, from a zero crossing at 5 ns, for 10 ns at codes 0 and 7, 250 MHz and 1 GHz, at steps of a twentieth of the period. In a first `make check` of this design with 30 ns bursts (started 16:12 UTC), every peak came within 6.1 ns of the onset, so 10 ns holds it. The row `vce_overdrive` holds the specification's 1.5 V. From `make check` the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
+The `overdrive` bench drives a -10 dBm burst a half, from a zero crossing at 5 ns, for 10 ns at codes 0 and 7, 250 MHz and 1 GHz, at steps of a twentieth of the period. In a first `make check` of this design with 30 ns bursts (started 16:12 UTC), every peak came within 6.1 ns of the onset, so 10 ns holds it. The row `vce_overdrive` holds the specification's 1.5 V. From the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
 
 | Corner | code 0, 250 MHz (V) | code 0, 1 GHz (V) | code 7, 250 MHz (V) | code 7, 1 GHz (V) |
 |---|---|---|---|---|

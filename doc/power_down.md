@@ -19,7 +19,7 @@ Each header is part of its rail resistance, 17 ohm for the input stage (40 finge
 
 ## Figures
 
-From the `modes` and `wake` benches of `make check` the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
+From the `modes` and `wake` benches of the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
 
 | Corner | Supply current in power-down (uA) | Highest Vce through power-down (V) | Wake-up (ns) | Input reflection asleep (dB) |
 |---|---|---|---|---|

@@ -13,7 +13,7 @@ The reference enters through a 200 ohm rppd sense resistor into `vb2`, the mirro
 
 ## Figures
 
-From the `modes` bench of `make check` the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
+From the `modes` bench of the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
 
 | Corner | Wakes at (mA) | Sleeps at (mA) | Highest Vce with the reference absent, ramped and falling (V) |
 |---|---|---|---|
