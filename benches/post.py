@@ -133,6 +133,12 @@ def stability(arguments):
     emit("mu_min", worst)
 
 
+def tone_gain_db(times, out, emf, frequency, start, stop):
+    """One half's transducer gain at one tone over whole periods between start and stop."""
+    return measure.half_gain_db(measure.tone(times, out, frequency, start, stop),
+                                measure.tone(times, emf, frequency, start, stop))
+
+
 def bias_settling(columns, ramp, hold):
     """Time from the end of the supply ramp until both of the input stage's collectors stay within BIAS_SETTLED_V
     of their values at the end of the power-up run, which must then hold them for at least hold."""
@@ -164,7 +170,7 @@ def function(arguments):
     period = 1 / FREQUENCY
 
     def gain(start, stop):
-        return measure.half_gain_db(measure.tone(times, out, FREQUENCY, start, stop), measure.tone(times, emf, FREQUENCY, start, stop))
+        return tone_gain_db(times, out, emf, FREQUENCY, start, stop)
 
     final = gain(arguments.measure, arguments.measure + arguments.window)
     starts = numpy.arange(arguments.edge - 20 * period, arguments.measure, 4 * period)
@@ -199,8 +205,7 @@ def overdrive_grid(arguments):
             out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
 
             def gain(start):
-                return measure.half_gain_db(measure.tone(times, out, hertz, start, start + 4 * period),
-                                            measure.tone(times, emf, hertz, start, start + 4 * period))
+                return tone_gain_db(times, out, emf, hertz, start, start + 4 * period)
 
             before = gain(arguments.onset - 4 * period)
             starts = numpy.arange(stop, times[-1] - 4 * period, period)
@@ -270,9 +275,8 @@ def wake(arguments):
     out = measure.column(columns, "v(lp)") - measure.column(columns, "v(ln)")
     frequency, window = arguments.frequency, arguments.window
 
-    def gain(start):
-        return measure.half_gain_db(measure.tone(times, out, frequency, start, start + window),
-                                    measure.tone(times, emf, frequency, start, start + window))
+    def gain(start, span=window):
+        return tone_gain_db(times, out, emf, frequency, start, start + span)
 
     # the gain at the end of the run is the final one, and must have stopped moving
     end = times[-1] - window
@@ -282,8 +286,7 @@ def wake(arguments):
                            f"{1e9 * arguments.settled:.0f} ns of the wake-up run")
     step = 4 / frequency
     starts = numpy.arange(arguments.edge, end - step, step)
-    levels = [measure.half_gain_db(measure.tone(times, out, frequency, start, start + step),
-                                   measure.tone(times, emf, frequency, start, start + step)) for start in starts]
+    levels = [gain(start, step) for start in starts]
     emit("wake_up_ns", 1e9 * measure.settling_time(starts + step, levels, final, SETTLED_DB, arguments.edge))
     emit("gain_db", final)
     emit("vce_peak_v", measure.peak_difference(columns, hbts.pairs())[0])
