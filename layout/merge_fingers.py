@@ -76,9 +76,17 @@ def oriented(nodes, parameters):
 
 
 def group_key(nodes, model, parameters):
-    sizes = tuple(round(number(parameters[key]), 21) for key in SIZES)
+    """Fingers on the same nets with the same gate join one instance whatever their diffusion, which differs
+    only between the end fingers and the inner ones."""
+    sizes = tuple(round(number(parameters[key]), 21) for key in ("w", "l"))
     others = tuple((key, value) for key, value in parameters.items() if key not in SIZES + ("m", "ng"))
     return (tuple(nodes), model, sizes, others)
+
+
+def mean_diffusion(fingers):
+    """Each side's area and perimeter of the joined instance, the mean over its fingers. The junctions are linear
+    in area and perimeter, so m copies of the mean carry the fingers' sum."""
+    return {key: f"{sum(number(parameters[key]) for parameters in fingers) / len(fingers):.6g}" for key in DIFFUSION}
 
 
 def merge(text):
@@ -108,8 +116,8 @@ def merge(text):
             nodes, parameters = oriented(nodes, parameters)
             key = group_key(nodes, model, parameters)
             if key not in groups:
-                groups[key] = [name, nodes, model, parameters, 0]
-            groups[key][4] += 1
+                groups[key] = [name, nodes, model, parameters, []]
+            groups[key][4].append(parameters)
         elif word[0] in "cr":
             words = line.split()
             if len(words) != 4:
@@ -124,17 +132,18 @@ def merge(text):
         raise MergeError("no .subckt found")
 
     devices = []
-    for name, nodes, model, parameters, count in groups.values():
+    for name, nodes, model, parameters, fingers in groups.values():
+        diffusion = mean_diffusion(fingers)
         words = [name] + nodes + [model]
-        words += [f"{key}={value}" for key, value in parameters.items() if key != "m"]
-        words.append(f"m={count}")
+        words += [f"{key}={diffusion.get(key, value)}" for key, value in parameters.items() if key != "m"]
+        words.append(f"m={len(fingers)}")
         devices.append(" ".join(words))
     place = output.index(None)
     return "\n".join(output[:place] + devices + output[place + 1:]) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Merges the identical parallel fingers of Magic's netlist into m copies of one finger.")
+    parser = argparse.ArgumentParser(description="Merges the parallel fingers of Magic's netlist on the same nets into m copies of one finger.")
     parser.add_argument("netlist", help="Magic's flat netlist, one device a finger")
     parser.add_argument("output")
     arguments = parser.parse_args(argv)

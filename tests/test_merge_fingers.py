@@ -23,22 +23,34 @@ def merged(name):
     return merge_fingers.merge((CASES / name).read_text())
 
 
-def test_parallel_fingers_become_copies():
+def test_fingers_on_the_same_nets_become_copies():
     found = devices(merged("fingers_two_devices.spice"))
-    inner = [parameters for parameters in found[("a", "g1", "b", "vss")] if parameters["ad"] == "3.8p"]
-    assert len(inner) == 1
-    assert inner[0]["m"] == "3"
-    assert inner[0]["w"] == "20u" and inner[0]["as"] == "3.8p" and inner[0]["ps"] == "20.38u"
-    assert inner[0].get("ng", "1") == "1"
+    joined = found[("a", "g1", "b", "vss")]
+    assert len(joined) == 1
+    assert joined[0]["m"] == "5"
+    assert joined[0]["w"] == "20u" and joined[0]["l"] == "0.45u"
+    assert joined[0].get("ng", "1") == "1"
+
+
+def test_end_fingers_join_with_the_mean_diffusion():
+    # three inner fingers of 3.8p a side and two end fingers of 6.8p on a: a's side is their mean, b's stays
+    joined = devices(merged("fingers_two_devices.spice"))[("a", "g1", "b", "vss")][0]
+    assert float(joined["ad"]) == pytest.approx(5.0e-12, rel=1e-6)
+    assert float(joined["pd"]) == pytest.approx(28.5e-6, rel=1e-6)
+    assert float(joined["as"]) == pytest.approx(3.8e-12, rel=1e-6)
+    assert float(joined["ps"]) == pytest.approx(20.38e-6, rel=1e-6)
 
 
 def test_swapped_finger_keeps_its_own_sides():
-    # X3 is X4 turned round, so both end fingers have their wide side on a
-    found = devices(merged("fingers_two_devices.spice"))
-    ends = [parameters for parameters in found[("a", "g1", "b", "vss")] if parameters["m"] == "2"]
-    assert len(ends) == 1
-    assert ends[0]["ad"] == "6.8p" and ends[0]["pd"] == "40.68u"
-    assert ends[0]["as"] == "3.8p" and ends[0]["ps"] == "20.38u"
+    # X3 is X4 turned round, so both end fingers have their wide side on a; read unturned, each side would be 4.4p
+    text = (".subckt toy a b vss\n"
+            "X3 b g1 a vss sg13_hv_nmos ad=3.8p pd=20.38u as=6.8p ps=40.68u w=20u l=0.45u pre_layout=0\n"
+            "X4 a g1 b vss sg13_hv_nmos ad=6.8p pd=40.68u as=3.8p ps=20.38u w=20u l=0.45u pre_layout=0\n"
+            ".ends toy\n")
+    joined = devices(merge_fingers.merge(text))[("a", "g1", "b", "vss")]
+    assert len(joined) == 1 and joined[0]["m"] == "2"
+    assert float(joined[0]["ad"]) == pytest.approx(6.8e-12) and float(joined[0]["pd"]) == pytest.approx(40.68e-6)
+    assert float(joined[0]["as"]) == pytest.approx(3.8e-12) and float(joined[0]["ps"]) == pytest.approx(20.38e-6)
 
 
 def test_different_width_is_not_merged():
@@ -100,4 +112,4 @@ def test_other_devices_pass_unchanged():
     assert "X3 a vss cap_cmim l=75u w=75u" in lines
     assert "Rfloat0 b 0 1e15" in lines
     assert [line for line in lines if "sg13_hv_nmos" in line] == [
-        "X0 a g b vss sg13_hv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=0.45u pre_layout=0 m=2"]
+        "X0 a g b vss sg13_hv_nmos ad=3.8e-12 pd=2.038e-05 as=3.8e-12 ps=2.038e-05 w=20u l=0.45u pre_layout=0 m=2"]
