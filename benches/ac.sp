@@ -16,9 +16,8 @@ cblockn outn ln 1u
 rloadp lp vss 50
 rloadn ln vss 50
 
-* KLU factors the matrix several times faster, most of all in the mismatch runs' operating points. Away from
-* 27 C the operating point falls back to gmin stepping, which reaches it in fewer steps of 1000 than of 10.
-.option klu gminfactor=1000
+* KLU factors the matrix several times faster, most of all in the mismatch runs' operating points.
+.option klu
 
 .control
 set wr_vecnames

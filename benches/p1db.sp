@@ -26,12 +26,18 @@ rloadn ln vss 50
 .control
 set wr_vecnames
 set wr_singlescale
-* Level 0 is the small-signal reference. The 1 dB points lie between levels 10 and 13 at every corner, crossing
-* and reference, so the levels outside 9 to 14 are not run and the post script checks that the point falls
-* between two levels 2 dB apart.
+* Level 0 is the small-signal reference. Over the locked corners, the crossings and the reference's range the
+* 1 dB points lay between levels 10 and 13 at code 7 (-3.04 to +1.52 dBm) and between levels 9 and 13 at code 0
+* (-24.36 to -19.98 dBm), so each code runs those levels and one more on its wider side. The post script checks
+* that the point falls between two levels 2 dB apart.
 foreach code 7 0
   alterparam code=$code
-  foreach k 0 9 10 11 12 13 14
+  if $code = 7
+    set levels = ( 0 10 11 12 13 14 )
+  else
+    set levels = ( 0 9 10 11 12 13 )
+  end
+  foreach k $levels
     let dbm = -24 + 2 * $k - 20 * (7 - $code) / 7
     let emf = sqrt(0.4 * 10^(dbm / 10))
     alterparam emf=$&emf

@@ -97,16 +97,16 @@ def noise(arguments):
 
 def p1db(arguments):
     pairs, peaks = hbts.pairs(), []
-    for code in arguments.codes:
+    for code, code_levels in arguments.levels:
         powers, gains, levels = [], [], []
-        for level in arguments.levels:
+        for level in code_levels:
             columns = measure.read_table(folder() / f"p1db{code}-{level}.txt")
             power, gain = measure.level_and_gain(columns, FREQUENCY, arguments.settle)
             powers.append(power)
             gains.append(gain)
             levels.append(measure.peak_difference(columns, pairs)[0])
         point = measure.one_db_point(powers, gains, arguments.widest)
-        emit("p1db_dbm" if code == arguments.codes[0] else f"p1db{code}_dbm", point)
+        emit("p1db_dbm" if code == arguments.levels[0][0] else f"p1db{code}_dbm", point)
         order = numpy.argsort(powers)
         peaks.append(float(numpy.interp(point, numpy.asarray(powers)[order], numpy.asarray(levels)[order])))
     emit("vce_peak_v", max(peaks))
@@ -295,6 +295,18 @@ def wake(arguments):
     emit("s11_powerdown_db", reflection_db(measure.input_reflection(source_p, source_n, in_p, in_n, SOURCE_OHMS)))
 
 
+def code_levels(text):
+    """(code, [levels]) from 'CODE:LEVEL,LEVEL,...'."""
+    code, colon, levels = text.partition(":")
+    try:
+        parsed = (int(code), [int(level) for level in levels.split(",")])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CODE:LEVEL,LEVEL,...") from None
+    if not colon or len(parsed[1]) < 3:
+        raise argparse.ArgumentTypeError(f"{text!r} needs a code and at least three levels")
+    return parsed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench, from the files that its deck wrote in SIGNOFF_DIR.")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -303,10 +315,10 @@ def main(argv=None):
     benches.add_parser("input_stage")
     benches.add_parser("noise").add_argument("--sources", nargs="+", default=["rsp", "rsn"])
     option = benches.add_parser("p1db")
-    option.add_argument("--levels", nargs="+", type=int, required=True)
+    option.add_argument("--levels", nargs="+", type=code_levels, required=True,
+                        help="CODE:LEVEL,LEVEL,... for each code, the first code's point named p1db_dbm")
     option.add_argument("--widest", type=float, required=True)
     option.add_argument("--settle", type=float, required=True)
-    option.add_argument("--codes", nargs="+", type=int, default=[7, 0])
     benches.add_parser("dc").add_argument("--window", type=float, default=50e-9)
     benches.add_parser("stability").add_argument("--codes", nargs="+", type=int, default=[0, 7])
     option = benches.add_parser("function")

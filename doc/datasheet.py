@@ -20,7 +20,7 @@ CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CODES = 8
 SOURCE_OHMS = 50.0
 VCE_LIMIT_V = 1.5
-P1DB_LEVELS = (0,) + tuple(range(9, 15))
+P1DB_LEVELS = {7: (0,) + tuple(range(10, 15)), 0: (0,) + tuple(range(9, 14))}
 P1DB_SETTLE = 4e-9
 FREQUENCY = 1e9
 CONFIGS = {"vga": "signoff/vga.toml", "vga_crossed": "signoff/vga_crossed.toml", "vga_reference": "signoff/vga_reference.toml",
@@ -119,7 +119,7 @@ def frequency_response(folder, code):
 def compression_curve(folder, code, pairs):
     """Available power of one half's source, gain and highest HBT Vce at each level of the p1db bench."""
     powers, gains, peaks = [], [], []
-    for level in P1DB_LEVELS:
+    for level in P1DB_LEVELS[code]:
         columns = measure.read_table(folder / f"p1db{code}-{level}.txt")
         power, gain = measure.level_and_gain(columns, FREQUENCY, P1DB_SETTLE)
         powers.append(power)

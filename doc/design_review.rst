@@ -87,7 +87,7 @@ The landed schematic was run at its corners and at crossings of the specificatio
      - Timed runs; CI time.
    * - A merged netlist is one more description of the switch, and one instance with a large ng would bring back the 1 kohm bulk resistance.
      - serious
-     - ``layout/merge_fingers.py`` merges identical fingers into ``m`` copies of one finger and refuses a finger without areas. It agreed with Magic's netlist to every printed digit. Every row simulates the merged netlist of the attenuator through signoff's ``extracted`` key, which checks it against the schematic and Magic's capacitance.
+     - ``layout/merge_fingers.py`` merges identical fingers into ``m`` copies of one finger and refuses a finger without areas. It agreed with Magic's netlist to every printed digit. Since 17d6247 it joins the end fingers to the inner ones with their mean areas, one instance a switch, and agrees within 0.00004 dB and 0.0001 degrees (``make compare-switch``, 2026-12-20, ended 20:32 UTC). Every row simulates the merged netlist of the attenuator through signoff's ``extracted`` key, which checks it against the schematic and Magic's capacitance.
      - ``tests/test_merge_fingers.py``; ``make compare-switch``.
    * - The drawn source-drain coupling (0.16 to 1.1 pF) is shorted in the on state and moves codes 4 to 7 in the off state.
      - serious

@@ -59,9 +59,9 @@ class Run:
         if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise BlockError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
 
-    def mismatch_header(self):
-        """The corner's header with the kit's mismatch sections, written beside it."""
-        text, changed = self.header.read_text(), 0
+    def mismatch_header(self, seed=1):
+        """The corner's header with the kit's mismatch sections and its own seed, written beside it."""
+        text, changed, seeded = self.header.read_text(), 0, False
         lines = []
         for line in text.split("\n"):
             parts = line.split()
@@ -69,10 +69,14 @@ class Run:
                 if not parts[2].endswith("_mismatch"):
                     parts[2] += "_mismatch"
                 line, changed = " ".join(parts), changed + 1
+            elif parts and parts[0].lower() == ".option" and re.search(r"\bseed=\d+", line):
+                line, seeded = re.sub(r"\bseed=\d+", f"seed={seed}", line), True
             lines.append(line)
         if changed != len(MISMATCH_SECTIONS):
             raise BlockError(f"{self.header} names {changed} of the {len(MISMATCH_SECTIONS)} libraries with mismatch sections")
-        path = self.folder / "mismatch_header.spice"
+        if not seeded:
+            lines.append(f".option seed={seed}")
+        path = self.folder / f"mismatch_header_{seed}.spice"
         path.write_text("\n".join(lines))
         return path
 
@@ -248,28 +252,35 @@ def read_sweep(paths, source_ohms, settle):
 # OFFSET
 
 def offset_samples(run, copies=30):
-    """Differential output DC of separate copies of the output stage, each with its own bias, under mismatch."""
-    header = run.mismatch_header()
-    lines = [".option klu", "vground vss 0 0", "vsupply vdd 0 dc {vdd}", "venable enable vss dc {vdd}"]
+    """Differential output DC of separate copies of the output stage, each with its own bias, under mismatch. Each
+    copy is its own run with its own seed, because one operating point of all the copies at once failed at
+    slow_cold when any copy's did."""
+    texts = []
     for copy in range(copies):
-        lines += [f"iref{copy} vdd iref{copy} dc 1m",
-                  f"xbias{copy} iref{copy} enable vb1_{copy} vb2_{copy} awake{copy} boost{copy} vdd vss vga_bias",
-                  f"xidle{copy} vss vss idlep{copy} idlen{copy} vb1_{copy} awake{copy} boost{copy} vdd vss vga_input_stage",
-                  f"xdut{copy} vss vss outp{copy} outn{copy} vb2_{copy} awake{copy} vdd vss vga_output_stage",
-                  f".nodeset v(xbias{copy}.good_ref_b)=0 v(xbias{copy}.ref_ok)={{vdd}} v(xbias{copy}.good_b)=0",
-                  f".nodeset v(xbias{copy}.good)={{vdd}} v(xbias{copy}.wake_delay)={{vdd}} v(xbias{copy}.awake_b)=0",
-                  f".nodeset v(awake{copy})={{vdd}} v(xbias{copy}.sleep_delay)={{vdd}} v(xbias{copy}.bias_off)=0",
-                  f".nodeset v(boost{copy})=0 v(xidle{copy}.asleep)=0 v(xdut{copy}.asleep)=0",
-                  f".nodeset v(xbias{copy}.drop1)=0.68 v(xbias{copy}.drop2)={{vdd-0.85}} v(xbias{copy}.pbias)={{vdd-0.95}}",
-                  f".nodeset v(xbias{copy}.tail)=1.72 v(xbias{copy}.pin_half)=0.61 v(xbias{copy}.thresh_half)=0.56",
-                  f".nodeset v(xbias{copy}.xnandawake.mid)=0 v(xbias{copy}.xnandgood.mid)=0",
-                  f".nodeset v(xbias{copy}.xnorbias.mid)={{vdd}} v(xbias{copy}.xnorboost.mid)={{vdd}}",
-                  f".nodeset v(xbias{copy}.track)={{vdd-0.03}} v(xidle{copy}.supply)={{vdd-0.15}} v(xidle{copy}.rail)={{vdd-1.13}}",
-                  f".nodeset v(idlep{copy})={{vdd-1.66}} v(idlen{copy})={{vdd-1.66}} v(xdut{copy}.supply)={{vdd-0.1}}",
-                  f".nodeset v(xdut{copy}.rail)={{vdd-1.0}} v(outp{copy})={{vdd-1.45}} v(outn{copy})={{vdd-1.45}}"]
-    outputs = " ".join(f"v(outp{copy},outn{copy})" for copy in range(copies))
-    body = "\n".join(lines + [".control", "op", f"print {outputs} > offset.txt", ".endc"])
-    run.simulate("offset", "output stage offset under mismatch", body, header=header)
+        header = run.mismatch_header(seed=copy + 1)
+        lines = [".option klu", "vground vss 0 0", "vsupply vdd 0 dc {vdd}", "venable enable vss dc {vdd}",
+                 f"iref{copy} vdd iref{copy} dc 1m",
+                 f"xbias{copy} iref{copy} enable vb1_{copy} vb2_{copy} awake{copy} boost{copy} vdd vss vga_bias",
+                 f"xidle{copy} vss vss idlep{copy} idlen{copy} vb1_{copy} awake{copy} boost{copy} vdd vss vga_input_stage",
+                 f"xdut{copy} vss vss outp{copy} outn{copy} vb2_{copy} awake{copy} vdd vss vga_output_stage",
+                 f".nodeset v(xbias{copy}.good_ref_b)=0 v(xbias{copy}.ref_ok)={{vdd}} v(xbias{copy}.good_b)=0",
+                 f".nodeset v(xbias{copy}.good)={{vdd}} v(xbias{copy}.wake_delay)={{vdd}} v(xbias{copy}.awake_b)=0",
+                 f".nodeset v(awake{copy})={{vdd}} v(xbias{copy}.sleep_delay)={{vdd}} v(xbias{copy}.bias_off)=0",
+                 f".nodeset v(boost{copy})=0 v(xidle{copy}.asleep)=0 v(xdut{copy}.asleep)=0",
+                 f".nodeset v(xbias{copy}.drop1)=0.68 v(xbias{copy}.drop2)={{vdd-0.85}} v(xbias{copy}.pbias)={{vdd-0.95}}",
+                 f".nodeset v(xbias{copy}.tail)=1.72 v(xbias{copy}.pin_half)=0.61 v(xbias{copy}.thresh_half)=0.56",
+                 f".nodeset v(xbias{copy}.xnandawake.mid)=0 v(xbias{copy}.xnandgood.mid)=0",
+                 f".nodeset v(xbias{copy}.xnorbias.mid)={{vdd}} v(xbias{copy}.xnorboost.mid)={{vdd}}",
+                 f".nodeset v(xbias{copy}.track)={{vdd-0.03}} v(xidle{copy}.supply)={{vdd-0.15}} v(xidle{copy}.rail)={{vdd-1.13}}",
+                 f".nodeset v(idlep{copy})={{vdd-1.66}} v(idlen{copy})={{vdd-1.66}} v(xdut{copy}.supply)={{vdd-0.1}}",
+                 f".nodeset v(xdut{copy}.rail)={{vdd-1.0}} v(outp{copy})={{vdd-1.45}} v(outn{copy})={{vdd-1.45}}",
+                 ".control", "op", f"print v(outp{copy},outn{copy}) > offset{copy}.txt", ".endc"]
+        run.simulate(f"offset{copy}", f"output stage offset under mismatch, copy {copy}", "\n".join(lines), header=header)
+        try:
+            texts.append((run.folder / f"offset{copy}.txt").read_text())
+        except OSError as error:
+            raise BlockError(f"cannot read the offset of copy {copy}: {error.strerror}") from None
+    (run.folder / "offset.txt").write_text("".join(texts))
     return read_offsets(run.folder / "offset.txt", copies)
 
 

@@ -262,9 +262,25 @@ def test_mismatch_header_names_every_library(tmp_path):
                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_TEMP": "27"})
     text = run.mismatch_header().read_text()
     assert text.count("_mismatch") == 5 and "dio_tt_mismatch" not in text
+    assert text.splitlines()[-1] == ".option seed=1"
     (tmp_path / "header.spice").write_text("\n".join(f".lib /kit/{line}" for line in libraries[1:]) + "\n")
     with pytest.raises(BlockError):
         run.mismatch_header()
+
+
+def test_mismatch_header_takes_its_own_seed(tmp_path):
+    libraries = ["cornerMOSlv.lib mos_ff", "cornerMOShv.lib mos_ff", "cornerRES.lib res_bcs", "cornerCAP.lib cap_bcs",
+                 "cornerHBT.lib hbt_bcs"]
+    (tmp_path / "header.spice").write_text("\n".join(f".lib /kit/{line}" for line in libraries)
+                                           + "\n.option seed=1 method=gear reltol=1e-4\n.temp 85\n")
+    (tmp_path / "cells.spice").write_text("")
+    run = blocks.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_TEMP": "85"})
+    seven, twelve = run.mismatch_header(seed=7), run.mismatch_header(seed=12)
+    assert seven != twelve
+    assert ".option seed=7 method=gear reltol=1e-4" in seven.read_text().splitlines()
+    assert ".option seed=12 method=gear reltol=1e-4" in twelve.read_text().splitlines()
+    assert "seed=1 " not in twelve.read_text() and ".temp 85" in twelve.read_text()
 
 
 # THE BENCH

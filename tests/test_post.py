@@ -176,6 +176,10 @@ def test_attenuator_loss_steps_and_reflection(tmp_path, monkeypatch, capsys):
 LEVELS = [0] + list(range(8, 19))
 
 
+def level_arguments(levels7, levels0):
+    return ["--levels", "7:" + ",".join(map(str, levels7)), "0:" + ",".join(map(str, levels0))]
+
+
 def soft_limiter_folder(folder, levels):
     times = numpy.arange(0, 12e-9, 5e-12)
     for code, knee in ((7, 1.0), (0, 0.1)):
@@ -194,7 +198,7 @@ def test_p1db_of_a_soft_limiter(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
     soft_limiter_folder(tmp_path, LEVELS)
-    assert post.main(["p1db", "--levels", *map(str, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 0
+    assert post.main(["p1db", *level_arguments(LEVELS, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 0
     found = figures(capsys)
     expected7 = 10 * math.log10((tanh_one_db_drive() * 1.0 / 5) ** 2 / 0.4)
     assert found["p1db_dbm"] == pytest.approx(expected7, abs=0.3)
@@ -217,13 +221,37 @@ def test_p1db_crossing_in_the_skipped_levels_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
     soft_limiter_folder(tmp_path, [0, 16, 17, 18])
-    assert post.main(["p1db", "--levels", "0", "16", "17", "18", "--widest", "2.5", "--settle", "2e-9"]) == 1
+    assert post.main(["p1db", *level_arguments([0, 16, 17, 18], [0, 16, 17, 18]), "--widest", "2.5", "--settle", "2e-9"]) == 1
+
+
+def test_p1db_levels_of_each_code(tmp_path, monkeypatch, capsys):
+    # each code reads only its own levels: code 7 has no levels 17 and 18 on disk
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
+    soft_limiter_folder(tmp_path, LEVELS)
+    for level in (17, 18):
+        (tmp_path / f"p1db7-{level}.txt").unlink()
+    levels7, levels0 = [0] + list(range(8, 17)), [0] + list(range(8, 19))
+    assert post.main(["p1db", *level_arguments(levels7, levels0), "--widest", "2.5", "--settle", "2e-9"]) == 0
+    found = figures(capsys)
+    expected7 = 10 * math.log10((tanh_one_db_drive() * 1.0 / 5) ** 2 / 0.4)
+    assert found["p1db_dbm"] == pytest.approx(expected7, abs=0.3)
+    assert found["p1db0_dbm"] == pytest.approx(expected7 - 20, abs=0.3)
+    assert post.main(["p1db", *level_arguments(levels0, levels7), "--widest", "2.5", "--settle", "2e-9"]) == 1
+
+
+def test_p1db_garbled_levels_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    soft_limiter_folder(tmp_path, LEVELS)
+    for garbled in (["7", "0:0,9,10"], ["7:0,9", "0:0,9,10"], ["7:0,x,10", "0:0,9,10"]):
+        with pytest.raises(SystemExit):
+            post.main(["p1db", "--levels", *garbled, "--widest", "2.5", "--settle", "2e-9"])
 
 
 def test_p1db_missing_level_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(post.hbts, "pairs", lambda: [("v(c)", "v(e)")])
-    assert post.main(["p1db", "--levels", *map(str, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 1
+    assert post.main(["p1db", *level_arguments(LEVELS, LEVELS), "--widest", "2.5", "--settle", "2e-9"]) == 1
 
 
 def input_stage_file(folder, gain, input_ohms, columns=("v(sp)", "v(sn)", "v(atp)", "v(atn)", "v(s1p)", "v(s1n)")):

@@ -20,7 +20,7 @@ The strips set the figure, so the switch misses the 0.2 ohm budget by about 0.07
 
 ## Switch comparison
 
-The switch was simulated between 50-ohm ends at 1 GHz at the five corners in three descriptions: the schematic (`m` copies of one finger with the kit's areas for ng = 50), Magic's netlist of 50 fingers, and the merged netlist (two instances, the 48 inner fingers and the two end fingers). The gate was fed from the supply or from 0 V through a 20 kohm rppd.
+The switch was simulated between 50-ohm ends at 1 GHz at the five corners in three descriptions: the schematic (`m` copies of one finger with the kit's areas for ng = 50), Magic's netlist of 50 fingers, and the merged netlist (one instance of 50 copies of a finger, whose areas and perimeters are the mean of the drawn fingers'; before 17d6247, two instances, the 48 inner fingers and the two end fingers). The gate was fed from the supply or from 0 V through a 20 kohm rppd.
 
 | Finger | Description pair | On-state loss | On-state phase | Off-state loss | Off-state phase |
 |---|---|---|---|---|---|
