@@ -36,8 +36,11 @@ typical: layout
 
 # The datasheet and its plots, from the runs that the last make check left in build/signoff and the last
 # make rc-check in build/rc
+# make passes the names through the environment, so that the shell takes their backquotes as text.
+datasheet: export DATASHEET_RUN = $(RUN)
+datasheet: export DATASHEET_RC_RUN = $(RC_RUN)
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)" --rc-run "$(RC_RUN)"
+	$(PYTHON) doc/datasheet.py --run "$$DATASHEET_RUN" --rc-run "$$DATASHEET_RC_RUN"
 
 # The attenuator alone at the five corners
 attenuator-corners:

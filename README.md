@@ -20,17 +20,17 @@ The IP is biased only while its `enable` pin is high and a reference detector fi
 
 ## Results
 
-The figures are from the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), which ran `signoff run` on the five configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn. That run's only failure was a planted fault that its row did not see at one corner, which stands now in `signoff/pending` (see "Planted faults").
+The figures are from the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC), which ran `signoff run` on the five configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Since the switch fingers were joined into fewer instances (see the note "Run time"), the same seeds fall on other instances, so against the run of 5217efe the step error moved from 0.205 to 0.220 dB, the offset from 7.9 to 7.1 mV and the imbalance from 0.145 to 0.153 dB. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn. All five configurations of that run ended in SIGNOFF PASS, their planted faults caught.
 
 | Quantity | Specification | Worst | Where |
 |---|---|---|---|
 | Gain at code 0 | 16.6 dB min | 18.82 dB (typical 20.68 dB) | slow_hot |
-| Step error against 3 dB a code | 0.3 dB max, 3 sigma | 0.205 dB | fast_cold, 30 samples |
-| Output offset | 15 mV max, 3 sigma | 7.9 mV | typical, 30 samples |
+| Step error against 3 dB a code | 0.3 dB max, 3 sigma | 0.220 dB | fast_cold, 30 samples |
+| Output offset | 15 mV max, 3 sigma | 7.1 mV | typical, 30 samples |
 | Noise figure at code 0 | 5.9 dB max | 5.47 dB (typical 4.24 dB) | slow_hot |
 | Noise figure, stretch | 4.5 dB max | 5.47 dB, missed (printed only) | slow_hot |
 | Input P1dB at code 7 | -10 dBm min | -2.68 dBm | slow_cold |
-| Gain imbalance at code 0 | 0.5 dB max, 3 sigma | 0.145 dB | typical, 30 samples |
+| Gain imbalance at code 0 | 0.5 dB max, 3 sigma | 0.153 dB | typical, 30 samples |
 | Power | 80 mW max, typical | 71.2 mW | typical |
 | Highest HBT Vce, no signal | 1.5 V max | 1.051 V | fast_cold |
 | Highest HBT Vce at the compression point, codes 7 and 0 | 1.45 V max (project row) | 1.264 V | fast_cold |
@@ -51,7 +51,7 @@ Other figures of the same run, which no row judges:
 | Quantity | Figure | Bench |
 |---|---|---|
 | Input P1dB at code 0 | -24.00 to -20.60 dBm | `p1db` |
-| Bias settling after power-up, the input stage's collectors to within 1 mV | 764 to 1235 ns after the ramp | `function` |
+| Bias settling after power-up, the input stage's collectors to within 1 mV | 757 to 1236 ns after the ramp | `function` |
 | Gain at code 7, on the settled bias | -2.25 to 1.10 dB | `function` |
 | Settling of the gain after code 7 to 0, to 0.1 dB | 188 to 244 ns | `function` |
 | Reference at which the IP wakes, rising, and sleeps, falling | 0.57 to 0.78 mA, and 0.35 to 0.57 mA | `modes` |
@@ -59,7 +59,7 @@ Other figures of the same run, which no row judges:
 
 The whole IP's input reflection, the worst over the eight codes, is -6.5 dB at slow_hot and -7.2 dB at typical (`ac` bench, five corners, with both cells extracted). This misses the plan's aim of -10 dB, and it stands in `signoff/pending` (see the note "Input reflection of the IP" in `doc/`).
 
-The signed rows extract capacitance only. `make rc-check`, which adds the wire resistance of both drawn cells, was last completed on the design before power-down (2026-12-20, started 09:58 UTC), where every row kept its margin. On this design it was started and stopped before its runs finished, so no wire-resistance figure of this design is recorded.
+The signed rows extract capacitance only. `make rc-check`, which adds the wire resistance of both drawn cells, ran on 217419f (2026-12-20, started 21:36 UTC) and every row it runs kept its margin: the gain at slow_hot is 18.91 dB, the step error 0.172 dB at fast_cold (3 sigma of 30 samples), the imbalance 0.141 dB and the noise figure at slow_hot 5.62 dB against the signed 5.47 dB. The datasheet gives each beside its signed figure.
 
 ### Drawn cells
 
@@ -86,7 +86,7 @@ The pictures are made by `layout/plot.py` from the GDS that `make layout` builds
 | The output stage's base stoppers written 16.55 um long for 1.655 um, which moves the model's noise figure and sensitivity | `tests/faults/base_stopper_length.patch` | row noise_figure |
 | The 12 dB series arm drawn as two rppd of half length in series, which LVS merges back | `tests/faults/split_series_arm.patch` | row attenuator_step_error |
 | The delay between the headers opening and the bias lines falling drawn a tenth of its resistor, so the bias falls while the input stage's header is still open | `tests/faults/sleep_delay_length.patch` | row vce_powerdown |
-| The detector's threshold divider returned to vss instead of `vb2`, so the IP wakes with no reference and never sleeps again | `tests/faults/threshold_return.patch` | row powerdown_current at four corners; its run at fast_cold stops with 'timestep too small', so signoff does not count it as caught, and it stands in `signoff/pending` as a listed miss |
+| The detector's threshold divider returned to vss instead of `vb2`, so the IP wakes with no reference and never sleeps again | `tests/faults/threshold_return.patch` | row powerdown_current, 12 to 21 mA at the five corners |
 
 ## Running it
 
@@ -108,25 +108,25 @@ make check
 
 CI may run on a machine of 2 cores within two hours, so a whole `make check` is meant to stay within 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock.
 
-This design misses that cap. The clean-clone `.ci/run` of f07ad20 (2026-12-20, started 18:30 UTC, 8 cores, nothing else running) exited 0 and its `make check` took 120.1 core-minutes (7084 s user, 123 s system) and 1315 s, against 49.8 before power-down. The power-down sequencer, the detector and the headers add about 45 PSP instances to the 60 of the attenuator, which makes every transient step of the whole IP about twice as dear, and the operating points of the mismatch samples at the corners other than typical fall back to gmin stepping. The counts were cut where a row keeps its figure (levels 9 to 14 and 8 ns at 25 ps in `p1db`, a tone run of 650 ns in `function`, 15 ns bursts, KLU in `ac` and `stability`), which was not enough. The table gives each bench's share of that run, from the time that each run's folder was being written:
+The clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC, 8 cores, nothing else running) exited 0 and its `make check` took 83.4 core-minutes (4893 s user, 109 s system) and 894 s. The power-down design had taken it to 120.1 core-minutes (the run of f07ad20); joining each switch's fingers into one instance, one thread a run, one operating point a copy in the model's offset and the `p1db` levels set per code brought it back under the cap (see the note "Run time"). The table gives each bench's share of that run, from the time that each run's folder was being written:
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `p1db` | 27 | 26.7 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, 7 levels each (the small-signal level and levels 9 to 14), 8 ns at 25 ps |
-| `model` | 5 | 22.0 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps |
-| `ac` | 182 | 20.0 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
-| `function` | 5 | 15.1 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
-| `modes` | 15 | 9.4 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
-| `dc` | 57 | 7.0 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
-| `wake` | 5 | 5.9 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
-| `attenuator_loaded` | 10 | 4.6 | 5 corners and 5 runs of the layout fault |
-| `overdrive` | 5 | 2.1 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
-| `noise` | 32 | 1.9 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
-| `stability` | 17 | 1.2 | 5 corners and 12 crossings |
+| `p1db` | 27 | 16.9 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, the small-signal level and 5 levels each (10 to 14 at code 7, 9 to 13 at code 0), 8 ns at 25 ps |
+| `ac` | 182 | 14.8 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
+| `model` | 5 | 12.8 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps; 30 offset copies, one operating point each |
+| `function` | 5 | 10.0 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
+| `modes` | 15 | 6.8 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
+| `dc` | 57 | 5.1 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
+| `attenuator_loaded` | 10 | 3.9 | 5 corners and 5 runs of the layout fault |
+| `wake` | 5 | 3.9 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
+| `noise` | 32 | 1.5 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
+| `overdrive` | 5 | 1.5 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `stability` | 17 | 0.9 | 5 corners and 12 crossings |
 | `input_stage` | 5 | 0.2 | 5 corners |
-| all benches | 365 | 116.1 | |
+| all benches | 365 | 78.3 | |
 
-In that run every row was met, `vga.toml` ended in SIGNOFF OPEN because of the planted fault that stands in `signoff/pending` as a listed miss, and the other four configurations ended in SIGNOFF PASS. The figures of this README are from the run of 5217efe named above, which has the same circuits and benches.
+In that run every row was met and all five configurations ended in SIGNOFF PASS.
 
 Longer design targets, not run by CI:
 
@@ -136,7 +136,7 @@ Longer design targets, not run by CI:
 | `make compare-switch` | one drawn bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist, both states, five corners |
 | `make compare-attenuator` | the attenuator into the input stage, schematic against extracted, five corners |
 | `make overdrive-grid` | a -10 dBm burst at every code at 163 MHz, 250 MHz, 1 GHz and 2 GHz, five corners, with the gain's recovery after it; over an hour on five cores (see the note "Overdrive grid") |
-| `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), about 42 core-minutes |
+| `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), 22.5 core-minutes on 217419f |
 | `make datasheet RUN="..." RC_RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff` and the last `make rc-check` left in `build/rc`, with RUN and RC_RUN naming those runs; it needs matplotlib, which CI does not install |
 
 ## Layout of the repository

@@ -18,7 +18,7 @@ A four-port `.sp` at 1 GHz, with 50-ohm ports and the outputs behind DC blocks, 
 | step errors | the cascade's gains against 3 dB a code |
 | noise figure at code 0 | Friis cascade with available gains. Each block's noise factor is a `.noise` run behind its real source impedance, realised at 1 GHz as a resistor and an inductor or capacitor, with the source referred to 290 K |
 | input P1dB at codes 0 and 7 | cascaded P1dB of the two stages, each swept in a transient between its real source and load, referred to the input through the attenuator's available gain |
-| offset | 3 sigma of the differential output of 30 separate copies of the output stage, each with its own mirror, with the kit's mismatch sections. The stage is AC-coupled, so no other block adds to it |
+| offset | 3 sigma of the differential output of 30 separate copies of the output stage, each with its own mirror, with the kit's mismatch sections. Each copy is its own operating point with its own seed (seeds 1 to 30). The stage is AC-coupled, so no other block adds to it |
 | sensitivity | -174 dBm + 10 log(1 MHz) + NF + 10 dB |
 | dynamic range | P1dB at code 7 less the sensitivity, against 76.6 dB for the fixed amplifier |
 

@@ -4,7 +4,7 @@
 
 The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical it gives 20.7 dB at code 0 with a noise figure of 4.2 dB, and draws 71 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
 
-Every figure below comes from one run, the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
+Every figure below comes from one run, the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
 
 | Source | Meaning |
 |---|---|
@@ -55,28 +55,28 @@ Every row of the specification and the project's own rows, at the worst of the f
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.82 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.2047 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | -7.921 mV | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.676 dBm | slow_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1451 dB | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 71.2 mW | typical | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.051 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.56 dB | typical | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.63 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.528 | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 3.91e-05 dB | slow_hot | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.264 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.22 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_reference`: highest collector-emitter voltage of any HBT with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out, enable high | at most 1.45 V | 1.296 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_overdrive`: highest collector-emitter voltage of any HBT under a -10 dBm burst a half from a zero crossing, codes 0 and 7, 250 MHz and 1 GHz | at most 1.5 V | 1.432 V | fast_cold | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `powerdown_current`: supply current in power-down, with the reference absent and with it forced, besides the reference and the pins' pull-downs | at most 10 uA | 6.251 uA | fast_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_powerdown`: highest collector-emitter voltage of any HBT through power-down entry, power-down and wake-up | at most 1.45 V | 1.248 V | fast_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `wake_up`: time from enable high to the gain at code 0 within 0.1 dB of its final value, 250 MHz | at most 1000 ns | 512 ns | slow_hot | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.53 dBm | slow_hot | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.54 dB | slow_cold | model | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.82 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.2199 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | 7.149 mV | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.676 dBm | slow_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1528 dB | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 71.2 mW | typical | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.051 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.56 dB | typical | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.63 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.528 | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 3.909e-05 dB | slow_hot | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.264 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.22 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_reference`: highest collector-emitter voltage of any HBT with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out, enable high | at most 1.45 V | 1.296 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_overdrive`: highest collector-emitter voltage of any HBT under a -10 dBm burst a half from a zero crossing, codes 0 and 7, 250 MHz and 1 GHz | at most 1.5 V | 1.432 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `powerdown_current`: supply current in power-down, with the reference absent and with it forced, besides the reference and the pins' pull-downs | at most 10 uA | 6.251 uA | fast_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_powerdown`: highest collector-emitter voltage of any HBT through power-down entry, power-down and wake-up | at most 1.45 V | 1.248 V | fast_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `wake_up`: time from enable high to the gain at code 0 within 0.1 dB of its final value, 250 MHz | at most 1000 ns | 512 ns | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.53 dBm | slow_hot | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.55 dB | slow_cold | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
 
 ![Gain against code](img/gain_vs_code.png)
 
@@ -94,7 +94,7 @@ The receiver's budget uses a 1 MHz noise bandwidth and 10 dB of required SNR, so
 
 | Corner | NF, model (dB) | NF, transistors (dB) | P1dB code 7, model (dBm) | P1dB code 7, transistors (dBm) | Sensitivity (dBm) | Dynamic range (dB) | Over the fixed amplifier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 4.24 | 4.24 | -1.19 | -1.03 | -99.8 | 98.6 | 22.0 |
+| typical | 4.24 | 4.24 | -1.19 | -1.04 | -99.8 | 98.6 | 22.0 |
 | slow_cold | 3.46 | 3.46 | -3.00 | -2.68 | -100.5 | 97.5 | 20.9 |
 | slow_hot | 5.47 | 5.47 | -0.63 | -0.28 | -98.5 | 97.9 | 21.3 |
 | fast_cold | 3.07 | 3.07 | -1.36 | -1.25 | -100.9 | 99.6 | 23.0 |
@@ -106,11 +106,11 @@ Model against transistors, beyond the gain that the agreement row holds:
 
 | Corner | Largest gain difference (dB) | P1dB code 0, model (dBm) | P1dB code 0, transistors (dBm) | Attenuator's gain change at its sweep's top, code 7 (dB) | Offset of the output stage, model (mV, 3 sigma) |
 |---|---|---|---|---|---|
-| typical | 2.8e-05 | -22.16 | -22.35 | 0.43 | 8.4 |
-| slow_cold | 3.2e-05 | -24.01 | -24.00 | 0.61 | 7.3 |
-| slow_hot | 3.9e-05 | -21.60 | -21.91 | 0.08 | 8.9 |
-| fast_cold | 2.5e-05 | -22.33 | -22.43 | 0.54 | 7.0 |
-| fast_hot | 2.8e-05 | -20.21 | -20.60 | 0.13 | 9.4 |
+| typical | 2.8e-05 | -22.16 | -22.35 | 0.43 | 7.8 |
+| slow_cold | 3.2e-05 | -24.01 | -24.00 | 0.61 | 6.9 |
+| slow_hot | 3.9e-05 | -21.60 | -21.91 | 0.08 | 8.3 |
+| fast_cold | 2.5e-05 | -22.33 | -22.43 | 0.54 | 6.6 |
+| fast_hot | 2.8e-05 | -20.21 | -20.60 | 0.13 | 8.8 |
 
 The whole IP's output offset from the transistors is the `offset` row above (typical, 30 samples).
 
@@ -156,15 +156,15 @@ Every row of the `ac`, `noise`, `p1db` and `dc` benches also holds at both ends 
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain_reference`: transducer gain at code 0, 1 GHz, at both ends of the reference's range | at least 16.6 dB | 18.53 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `step_error_reference`: largest error of any code's gain against its nominal 3 dB step, no mismatch | at most 0.3 dB | 0.1334 dB | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `imbalance_reference`: gain of the positive half less that of the negative half at code 0, no mismatch | -0.5 to 0.5 dB | 0.03854 dB | fast_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `noise_figure_reference`: noise figure at code 0, 1 GHz | at most 5.9 dB | 5.527 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `p1db_reference`: input 1 dB compression point at code 7, 1 GHz | at least -10 dBm | -3.012 dBm | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_signal_reference`: highest collector-emitter voltage of any HBT at the compression point, codes 7 and 0 | at most 1.45 V | 1.322 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `offset_reference`: differential DC output offset, no mismatch | -15 to 15 mV | 1.667e-09 mV | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `power_reference`: supply power, no signal | at most 80 mW | 74.37 mW | typical_1m1 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_reference_static`: highest collector-emitter voltage of any HBT, no signal | at most 1.5 V | 1.112 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `gain_reference`: transducer gain at code 0, 1 GHz, at both ends of the reference's range | at least 16.6 dB | 18.53 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `step_error_reference`: largest error of any code's gain against its nominal 3 dB step, no mismatch | at most 0.3 dB | 0.1334 dB | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `imbalance_reference`: gain of the positive half less that of the negative half at code 0, no mismatch | -0.5 to 0.5 dB | 0.03854 dB | fast_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `noise_figure_reference`: noise figure at code 0, 1 GHz | at most 5.9 dB | 5.527 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `p1db_reference`: input 1 dB compression point at code 7, 1 GHz | at least -10 dBm | -3.012 dBm | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_signal_reference`: highest collector-emitter voltage of any HBT at the compression point, codes 7 and 0 | at most 1.45 V | 1.322 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `offset_reference`: differential DC output offset, no mismatch | -15 to 15 mV | -1.667e-08 mV | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `power_reference`: supply power, no signal | at most 80 mW | 74.37 mW | typical_1m1 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_reference_static`: highest collector-emitter voltage of any HBT, no signal | at most 1.5 V | 1.112 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
 
 ## Overdrive
 
@@ -185,10 +185,10 @@ From the `function` bench. The whole IP first powers up at code 7 with no signal
 | Corner | Bias settled after the ramp (ns) | Gain at code 7 (dB) | Gain at code 0 (dB) | Settling to 0.1 dB (ns) |
 |---|---|---|---|---|
 | typical | 984 | -0.32 | 20.56 | 216 |
-| slow_cold | 1235 | 0.81 | 21.71 | 204 |
+| slow_cold | 1236 | 0.81 | 21.71 | 204 |
 | slow_hot | 1033 | -2.25 | 18.63 | 244 |
 | fast_cold | 893 | 1.10 | 21.98 | 188 |
-| fast_hot | 764 | -1.32 | 19.55 | 220 |
+| fast_hot | 757 | -1.32 | 19.55 | 220 |
 
 ## Headroom
 
@@ -196,17 +196,25 @@ The largest input, as the available power of one half's source, at which every H
 
 | Corner | code 0, highest Vce in the sweep (V) | code 0, largest input (dBm) | code 7, highest Vce in the sweep (V) | code 7, largest input (dBm) |
 |---|---|---|---|---|
-| typical | 1.127 | above -16.0 | 1.109 | above 4.0 |
-| slow_cold | 0.965 | above -16.0 | 0.956 | above 4.0 |
-| slow_hot | 0.953 | above -16.0 | 0.933 | above 4.0 |
-| fast_cold | 1.324 | above -16.0 | 1.324 | above 4.0 |
-| fast_hot | 1.276 | above -16.0 | 1.256 | above 4.0 |
+| typical | 1.117 | above -18.0 | 1.109 | above 4.0 |
+| slow_cold | 0.959 | above -18.0 | 0.956 | above 4.0 |
+| slow_hot | 0.941 | above -18.0 | 0.933 | above 4.0 |
+| fast_cold | 1.315 | above -18.0 | 1.324 | above 4.0 |
+| fast_hot | 1.258 | above -18.0 | 1.256 | above 4.0 |
 
 ## Wire resistance
 
-The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: none on this design.
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: `make rc-check` on 217419f (2026-12-20, started 21:36 UTC).
 
-No run of `make rc-check` on this design is recorded, so no figure with wire resistance is given here.
+| Row | Where | Limit | Signed | With wire resistance | Margin with wire resistance |
+|---|---|---|---|---|---|
+| `gain` | fast_cold | at least 16.6 dB | 22.03 dB | 22.17 dB | 5.574 dB |
+| `gain` | slow_hot | at least 16.6 dB | 18.82 dB | 18.91 dB | 2.306 dB |
+| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | 0.2199 dB | 0.1723 dB | 0.1277 dB |
+| `step_error` | slow_hot, 3sigma of 30 samples | at most 0.3 dB | 0.1868 dB | 0.1011 dB | 0.1989 dB |
+| `noise_figure` | slow_hot | at most 5.9 dB | 5.474 dB | 5.616 dB | 0.2838 dB |
+| `imbalance` | fast_cold, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1408 dB | 0.3592 dB |
+| `imbalance` | slow_hot, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1402 dB | 0.3598 dB |
 
 ## Crossed corners
 
@@ -214,13 +222,13 @@ No run of `make rc-check` on this design is recorded, so no figure with wire res
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.39 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1233 dB | slow_passives_fast_hot_2v3 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.377 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.038 dBm | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 0.9849 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.27 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.537 | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.39 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1234 dB | slow_passives_fast_hot_2v3 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.376 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.038 dBm | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 0.9849 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.27 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.537 | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
 
 ## Drawn cells
 
@@ -228,11 +236,11 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1523 dB | slow_cold | extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1523 dB | slow_cold | extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.88 dB | slow_hot | extracted | the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC) |
+| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.88 dB | slow_hot | extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
 
 ![vga_attenuator](img/vga_attenuator.png)
 

@@ -41,6 +41,6 @@ With a 200 ns delay and a 2 um rail hold in the input stage, the collectors rose
 
 ## Failure: an operating point that Newton could not find
 
-With the sequencer and the headers in place, the operating points fell back to dynamic gmin stepping, and `make check`'s `ac` runs took about 20 s each against 5.6 s before (a first `make check` of this design, stopped after 100 `ac` runs). Newton's first iterations from zero drove a PSP model to NaN, first through the chain of gates and then through the input stage's header, whose first linearised step put the rail far from any solution. The benches that start awake now give `.nodeset` values of the awake state for the sequencer's and the detector's nets and for both stages' headers, rails and collectors, relative to the supply where they follow it (`benches/harness.spice` and the block decks). The `wake` bench gives those of power-down. With enable high and the reference good the awake state is the only one, so the nodesets choose nothing. At the nominal corners the operating points now converge directly. The mismatch samples at the corners other than typical still step gmin, so the `ac` and `stability` benches use KLU, which took one `ac` run of a fast_cold sample from 22 to 4.4 s with identical phasors to 1e-10 (copies of that run, by hand). The model's offset deck of 30 bias copies uses KLU too, which took its operating point from 87 to 4.5 s.
+With the sequencer and the headers in place, the operating points fell back to dynamic gmin stepping, and `make check`'s `ac` runs took about 20 s each against 5.6 s before (a first `make check` of this design, stopped after 100 `ac` runs). Newton's first iterations from zero drove a PSP model to NaN, first through the chain of gates and then through the input stage's header, whose first linearised step put the rail far from any solution. The benches that start awake now give `.nodeset` values of the awake state for the sequencer's and the detector's nets and for both stages' headers, rails and collectors, relative to the supply where they follow it (`benches/harness.spice` and the block decks). The `wake` bench gives those of power-down. With enable high and the reference good the awake state is the only one, so the nodesets choose nothing. At the nominal corners the operating points now converge directly. The mismatch samples at the corners other than typical still step gmin, so the `ac` and `stability` benches use KLU, which took one `ac` run of a fast_cold sample from 22 to 4.4 s with identical phasors to 1e-10 (copies of that run, by hand). The model's offset deck of 30 bias copies uses KLU too, which took its operating point from 87 to 4.5 s. That deck later failed outright at slow_cold (see the note "Run time", section "Joined fingers"), and each copy is now its own run.
 
 The output stage's header gave two more numerical failures. With a PMOS pull-up of 20 um on its gate, Newton failed at every operating point of the whole IP, and the 5 kohm rppd pull-up converges. As one instance of 120 fingers, the output stage alone (the cascade model's fixture) failed the first time step of some compression levels, at random levels and corners. The header is now four instances of 30 fingers, and the model runs a level whose transient stops short once more at half the step, and fails if it stops short again.

@@ -31,10 +31,38 @@ Every other row's worst figure was the same as before to its printed digits, exc
 
 ## Sweeps kept out of CI
 
-`make rc-check` runs the drawn cells with their wire resistance (about 42 core-minutes, most of it the 60 mismatch runs of `ac`). The long design targets of the README (`attenuator-corners`, `compare-switch`, `compare-attenuator`) stay as they were.
+`make rc-check` runs the drawn cells with their wire resistance (about 42 core-minutes before power-down, 22.5 on 217419f with the joined fingers, most of it the 60 mismatch runs of `ac`). The long design targets of the README (`attenuator-corners`, `compare-switch`, `compare-attenuator`) stay as they were.
 
 ## Power-down design
 
 The power-down sequencer, the reference detector and the rail headers add about 45 PSP instances to the 60 of the merged attenuator. A transient step of the whole IP then costs about twice as much: one `p1db` run took 89 to 100 s against 38 s before, and a tone run of the `function` bench 215 s against 95 s (runs of `make check` on 2026-12-20, started 16:12 UTC, with other simulations beside it). The mismatch samples' operating points at the corners other than typical also fall back to gmin stepping, which KLU in the `ac` and `stability` benches brought from about 22 to 4.4 s an `ac` run.
 
-The counts were then cut where the rows keep their figures. `p1db` runs levels 9 to 14 only, for 8 ns at 25 ps, since every 1 dB point of the locked corners, the crossings and the reference's range fell between levels 10 and 13, and the code-7 point moved by 0.008 dB at typical. The `function` tone run ends at 650 ns, the `overdrive` bursts last 15 ns and the `wake` run 850 ns. The clean-clone `.ci/run` of f07ad20 (started 18:30 UTC, nothing else running) still took 120.1 core-minutes in `make check`, over the cap of 100.
+The counts were then cut where the rows keep their figures. `p1db` runs levels 9 to 14 only, for 8 ns at 25 ps, since every 1 dB point of the locked corners, the crossings and the reference's range fell between levels 9 and 13 (levels 10 to 13 at code 7, 9 to 13 at code 0), and the code-7 point moved by 0.008 dB at typical. The `function` tone run ends at 650 ns, the `overdrive` bursts last 15 ns and the `wake` run 850 ns. The clean-clone `.ci/run` of f07ad20 (started 18:30 UTC, nothing else running) still took 120.1 core-minutes in `make check`, over the cap of 100.
+
+## Joined fingers
+
+The merge of the extracted cells had kept a switch's end fingers apart from its inner fingers, because their drain and source areas differ, so each attenuator switch was two or three PSP instances on the same nets: 60 in the attenuator and two in the input stage's header. A PSP instance costs about 1.4 times a HBT and 7 times an rppd in a transient (100 of each in a 20 ns transient at 25 ps, by hand, 2026-12-20), and the instances also made the operating points harder. `layout/merge_fingers.py` now joins every finger on the same nets with the same gate into one instance of `m` copies whose areas and perimeters are the fingers' mean. The junctions are linear in area and perimeter and the bulk resistance depends on the finger's own width, so the sum is the same. The attenuator has 36 instances and the input stage's header one. `make compare-switch` on the new merge: the merged netlist is within 0.00004 dB and 0.0001 degrees of Magic's (2026-12-20, ended 20:32 UTC). The nominal gains at fast_hot moved by at most 0.0002 dB, and the mismatch samples draw differently because the instances are fewer.
+
+One bench at one corner, before and after, user time of `signoff sim` (2026-12-20, 20:15 to 20:30 UTC, nothing else running):
+
+| Run | Before | After |
+|---|---|---|
+| `p1db` at fast_hot | 59.3 s | 40.7 s |
+| `ac` at fast_hot with 3 samples | 47.2 s | 37.6 s |
+| `model` at fast_hot | 291 s | 145 s |
+| `overdrive` at fast_cold | 38.4 s | 34.6 s |
+
+The `p1db` figures at fast_hot moved from 0.737973 to 0.73809 dBm and the peak Vce stayed at 1.2136 V.
+
+The first clean-clone run with the joined fingers (17d6247, started 20:34 UTC) failed twice:
+
+- **The model's offset deck.** Its one operating point of 30 copies at slow_cold ran through dynamic and true gmin stepping and source stepping, and then ngspice's transient fallback stopped with 'timestep too small'. One and three copies of the same deck converged by dynamic gmin stepping in 0.8 and 1.4 s. Each copy is now its own run with its own seed (`model/blocks.py`), which took 25 s for the 30 copies at slow_cold.
+- **gmin steps of 1000 in `ac`.** The factor had taken the `ac` run at fast_hot with 3 samples from 37.6 to 31.5 s, but at fast_cold the nominal run's dynamic and true gmin stepping failed, ngspice's transient fallback left the IP asleep, and the gain read -94.8 dB. The `ac` bench is back to ngspice's default factor. The same factor in `p1db` had taken the fast_hot run from 40.7 to 71.1 s, so it was never kept there.
+
+With the joined fingers, the faulted run of the planted fault `threshold_return` at fast_cold, which had stopped at 0.42 us with 'timestep too small', ran to its end, and the fault was caught at all five corners (12 to 21 mA in power-down, clean-clone runs of 17d6247 and 217419f). Its listed miss was taken out of `signoff/pending`.
+
+Every deck now runs ngspice on one thread (`num_threads=1` in each configuration's options), as the tool notes ask; `p1db` at fast_hot went from 63.1 to 59.3 s with it.
+
+The `p1db` levels are set per code: code 7 runs levels 10 to 14 and code 0 levels 9 to 13, each beside the small-signal level, because over the locked corners, the crossings and the reference's range the 1 dB points lay at -3.04 to +1.52 dBm at code 7 and -24.36 to -19.98 dBm at code 0 (the clean-clone run of 17d6247). At slow_cold the 12 levels gave the same three figures to every printed digit as the 14 of that run. The datasheet's largest input at code 0 is now read up to -18 dBm, the top of that code's levels, where it was read up to -16 dBm; the `overdrive` rows take both codes to -10 dBm.
+
+The clean-clone `.ci/run` of 217419f, with all of these (2026-12-20, started 20:52 UTC, 8 cores, nothing else running), exited 0 with SIGNOFF PASS on all five configurations, and its `make check` took 83.4 core-minutes (4893 s user and 109 s system) and 894 s. The README's table gives each bench's share.
