@@ -126,7 +126,7 @@ The clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC, 8 cores, no
 | `input_stage` | 5 | 0.2 | 5 corners |
 | all benches | 365 | 78.3 | |
 
-In that run every row was met and all five configurations ended in SIGNOFF PASS.
+In that run every row was met and all five configurations ended in SIGNOFF PASS. A second clean-clone `.ci/run`, of 66754bb, which changed only text and the Makefile's `datasheet` target (started 21:47 UTC, nothing else running), also ended in SIGNOFF PASS on all five and took 88.3 core-minutes (5186 s user, 112 s system), so the same work varies by about 6% between runs on this machine.
 
 Longer design targets, not run by CI:
 
