@@ -20,7 +20,6 @@ CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CODES = 8
 SOURCE_OHMS = 50.0
 VCE_LIMIT_V = 1.5
-P1DB_LEVELS = {7: (0,) + tuple(range(10, 15)), 0: (0,) + tuple(range(9, 14))}
 P1DB_SETTLE = 4e-9
 FREQUENCY = 1e9
 CONFIGS = {"vga": "signoff/vga.toml", "vga_crossed": "signoff/vga_crossed.toml", "vga_reference": "signoff/vga_reference.toml",
@@ -117,10 +116,13 @@ def frequency_response(folder, code):
 
 
 def compression_curve(folder, code, pairs):
-    """Available power of one half's source, gain and highest HBT Vce at each level of the p1db bench."""
+    """Available power of one half's source, gain and highest HBT Vce at each level that the p1db bench ran."""
+    paths = sorted(folder.glob(f"p1db{code}-*.txt"), key=lambda path: int(path.stem.split("-")[1]))
+    if not paths:
+        raise MeasureError(f"{folder} holds no level of the p1db bench at code {code}")
     powers, gains, peaks = [], [], []
-    for level in P1DB_LEVELS[code]:
-        columns = measure.read_table(folder / f"p1db{code}-{level}.txt")
+    for path in paths:
+        columns = measure.read_table(path)
         power, gain = measure.level_and_gain(columns, FREQUENCY, P1DB_SETTLE)
         powers.append(power)
         gains.append(gain)
