@@ -108,25 +108,25 @@ make check
 
 CI may run on a machine of 2 cores within two hours, so a whole `make check` is meant to stay within 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock.
 
-The clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC, 8 cores, nothing else running) exited 0 and its `make check` took 83.4 core-minutes (4893 s user, 109 s system) and 894 s. The power-down design had taken it to 120.1 core-minutes (the run of f07ad20); joining each switch's fingers into one instance, one thread a run, one operating point a copy in the model's offset and the `p1db` levels set per code brought it back under the cap (see the note "Run time"). The table gives each bench's share of that run, from the time that each run's folder was being written:
+The last clean-clone `.ci/run`, of 239047c (2026-12-20, started 22:05 UTC, 8 cores, nothing else running), exited 0 with SIGNOFF PASS on all five configurations, and its `make check` took 78.2 core-minutes (4585 s user, 105 s system) and 829 s. It has the circuits and benches of 217419f, whose run gives the figures of this README; 239047c changed only the datasheet's generator and text. The same work took 83.4 core-minutes in the run of 217419f (started 20:52 UTC) and 88.3 in that of 66754bb (started 21:47 UTC), so it varies by about 6% around its mean between runs on this machine. The power-down design had taken it to 120.1 core-minutes (the run of f07ad20); joining each switch's fingers into one instance, one thread a run, one operating point a copy in the model's offset and the `p1db` levels set per code brought it back under the cap (see the note "Run time"). The table gives each bench's share of the run of 239047c, from the time that each run's folder was being written:
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `p1db` | 27 | 16.9 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, the small-signal level and 5 levels each (10 to 14 at code 7, 9 to 13 at code 0), 8 ns at 25 ps |
-| `ac` | 182 | 14.8 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
-| `model` | 5 | 12.8 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps; 30 offset copies, one operating point each |
+| `ac` | 182 | 15.9 | 5 corners, 150 mismatch samples, 5 runs of a planted fault, 12 crossings and 10 corners of the reference's range; 8 codes a run |
+| `p1db` | 27 | 15.1 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, the small-signal level and 5 levels each (10 to 14 at code 7, 9 to 13 at code 0), 8 ns at 25 ps |
+| `model` | 5 | 10.9 | 5 corners; compression sweeps of 10 levels a stage at 20 ps, a level that stops short run again at 10 ps; 30 offset copies, one operating point each |
 | `function` | 5 | 10.0 | 5 corners; a power-up run of 6 us, then a tone run of 650 ns at 50 ps |
-| `modes` | 15 | 6.8 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
-| `dc` | 57 | 5.1 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
-| `attenuator_loaded` | 10 | 3.9 | 5 corners and 5 runs of the layout fault |
-| `wake` | 5 | 3.9 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
-| `noise` | 32 | 1.5 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
-| `overdrive` | 5 | 1.5 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `dc` | 57 | 5.9 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 4 us |
+| `modes` | 15 | 5.8 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
+| `attenuator_loaded` | 10 | 3.5 | 5 corners and 5 runs of the layout fault |
+| `wake` | 5 | 3.2 | 5 corners; 850 ns at 200 ps with a 250 MHz tone |
+| `noise` | 32 | 1.4 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
+| `overdrive` | 5 | 1.2 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
 | `stability` | 17 | 0.9 | 5 corners and 12 crossings |
-| `input_stage` | 5 | 0.2 | 5 corners |
-| all benches | 365 | 78.3 | |
+| `input_stage` | 5 | 0.1 | 5 corners |
+| all benches | 365 | 73.8 | |
 
-In that run every row was met and all five configurations ended in SIGNOFF PASS. A second clean-clone `.ci/run`, of 66754bb, which changed only text and the Makefile's `datasheet` target (started 21:47 UTC, nothing else running), also ended in SIGNOFF PASS on all five and took 88.3 core-minutes (5186 s user, 112 s system), so the same work varies by about 6% between runs on this machine.
+In that run every row was met and all five configurations ended in SIGNOFF PASS.
 
 Longer design targets, not run by CI:
 

@@ -65,4 +65,4 @@ Every deck now runs ngspice on one thread (`num_threads=1` in each configuration
 
 The `p1db` levels are set per code: code 7 runs levels 10 to 14 and code 0 levels 9 to 13, each beside the small-signal level, because over the locked corners, the crossings and the reference's range the 1 dB points lay at -3.04 to +1.52 dBm at code 7 and -24.36 to -19.98 dBm at code 0 (the clean-clone run of 17d6247). At slow_cold the 12 levels gave the same three figures to every printed digit as the 14 of that run. The datasheet's largest input at code 0 is now read up to -18 dBm, the top of that code's levels, where it was read up to -16 dBm; the `overdrive` rows take both codes to -10 dBm.
 
-The clean-clone `.ci/run` of 217419f, with all of these (2026-12-20, started 20:52 UTC, 8 cores, nothing else running), exited 0 with SIGNOFF PASS on all five configurations, and its `make check` took 83.4 core-minutes (4893 s user and 109 s system) and 894 s. The README's table gives each bench's share. A second clean-clone run, of 66754bb (text and the Makefile's `datasheet` target only, started 21:47 UTC), took 88.3 core-minutes (5186 s user and 112 s system) and 928 s, with the same verdicts.
+The clean-clone `.ci/run` of 217419f, with all of these (2026-12-20, started 20:52 UTC, 8 cores, nothing else running), exited 0 with SIGNOFF PASS on all five configurations, and its `make check` took 83.4 core-minutes (4893 s user and 109 s system) and 894 s. The README's table gives each bench's share. A second clean-clone run, of 66754bb (text and the Makefile's `datasheet` target only, started 21:47 UTC), took 88.3 core-minutes (5186 s user and 112 s system) and 928 s, with the same verdicts. The last, of 239047c (the datasheet's generator and text only, started 22:05 UTC), took 78.2 core-minutes (4585 s user and 105 s system) and 829 s, again with SIGNOFF PASS on all five.
