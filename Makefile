@@ -25,10 +25,10 @@ layout:
 	$(PYTHON) layout/merge_fingers.py build/extracted/vga_attenuator.spice build/merged/vga_attenuator.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/vga_input_stage.spice build/merged/vga_input_stage.spice
 
-# Two workers at most, as on the smallest CI machine. With eight on this machine every ngspice run took about 1.4
-# times the CPU time that it takes alone (the function bench at fast_hot, 205 s against 149 s), and with four the
-# whole check still took 104.6 core-minutes; the run-time cap counts CPU time.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
+# One worker a core, because CI runs on 8 cores and is held to its wall time. Eight workers slow each ngspice run
+# to about 1.4 times its CPU time alone (the function bench at fast_hot, 205 s against 149 s), which the
+# core-minutes of the check include.
+JOBS ?= $(shell nproc)
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
