@@ -116,29 +116,29 @@ The tests and the whole sign-off, as CI runs them:
 make check
 ```
 
-`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` with two workers at most on every configuration in `signoff/`, then prints each bench's runs and core-minutes (`benches/cost.py`) and `signoff/pending`. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest, matplotlib) and GNU time, checks that the rest is present, and runs `make check` under `/usr/bin/time`, so that CI prints the CPU time of every simulation. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+`make check` runs the measurement tests (`pytest`), builds the layouts (`make layout`: the script, `signoff extract` of the attenuator and the merge of its fingers), then `signoff run` with one worker a core on every configuration in `signoff/`, then prints each bench's runs and core-minutes (`benches/cost.py`) and `signoff/pending`. The project needs the `signoff` command, ngspice 45, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (numpy, pytest, matplotlib) and GNU time, checks that the rest is present, and runs `make check` under `/usr/bin/time`, so that CI prints the CPU time of every simulation. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
 
 ### Run time
 
-CI may run on a machine of 2 cores within two hours, so a whole `make check` is meant to stay within 100 core-minutes, counted as the user and system time of its child processes. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock.
+CI runs on a machine of 8 cores, and the specification aims it at 30 minutes, so a clean-clone `.ci/run` must finish within 30 minutes of wall time. `make check` runs `signoff run` with one worker a core, each worker holding one single-threaded ngspice run. Each bench's cost is set by counts (codes, levels, samples, simulated time and time step), never by a clock. The core-minutes, counted as the user and system time of `make check`'s child processes, are kept to steer where the time goes. The project held them to 100 before, for CI machines of 2 cores, and ran two workers, which took 57 minutes of wall time in the clean-clone run of 5e8ba54 (3409 s for 108.9 core-minutes).
 
-The last clean-clone `.ci/run`, of 5e8ba54 (2026-12-21, started 02:00 UTC, two sign-off workers), exited 0, and its `make check` took 108.9 core-minutes (6403 s user, 131 s system) and 3409 s. That is over the cap of 100, and the run time stands in `signoff/pending`. Before the IF band the same check took 78.2 to 88.3 core-minutes (clean-clone runs of 239047c, 217419f and 66754bb). The band's sweeps, the new switches and the output stage's peaking made every run dearer; the note "Run time" gives the measurements and the cuts that were made. The table gives each bench's share of the run of 5e8ba54, from the time that each run's folder was being written:
+The last clean-clone `.ci/run`, of c4b678e (2026-12-21, started 12:45 UTC, eight sign-off workers), exited 0 after 1304 s, and its `make check` took 1268 s and 123.6 core-minutes (7289 s user, 127 s system). Eight workers slow each other, so the same work costs more core-minutes than with two. The note "Run time" gives the measurements and the cuts that were made. The table gives each bench's share of the run of c4b678e, from the time that each run's folder was being written:
 
 | Bench | Runs | Core-minutes | What sets the count |
 |---|---|---|---|
-| `p1db` | 27 | 22.9 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, the small-signal level and 5 levels each (8 to 12 at code 7, 7 to 11 at code 0), 8 ns at 25 ps |
-| `ac` | 187 | 22.3 | 5 corners, 150 mismatch samples, 10 runs of two planted faults, 12 crossings and 10 corners of the reference's range; 8 codes a run, 171 points each from 163 MHz to 2 GHz |
-| `function` | 5 | 15.4 | 5 corners; a power-up run of 6 us, then a tone run of 600 ns at 50 ps |
-| `modes` | 15 | 14.0 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
-| `model` | 5 | 13.9 | 5 corners; compression sweeps of 8 levels a stage at 25 ps; 30 offset copies, one operating point each; two-ports and noise at four frequencies |
-| `dc` | 57 | 7.2 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 3.5 us |
-| `wake` | 5 | 6.0 | 5 corners; 950 ns at 200 ps with a 250 MHz tone |
-| `attenuator_loaded` | 10 | 2.8 | 5 corners and 5 runs of the layout fault |
-| `noise` | 32 | 2.8 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
-| `overdrive` | 5 | 1.7 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `ac` | 187 | 27.0 | 5 corners, 150 mismatch samples, 10 runs of two planted faults, 12 crossings and 10 corners of the reference's range; 8 codes a run, 171 points each from 163 MHz to 2 GHz |
+| `p1db` | 27 | 25.2 | 5 corners, 12 crossings and 10 corners of the reference's range; codes 7 and 0, the small-signal level and 5 levels each (8 to 12 at code 7, 7 to 11 at code 0), 8 ns at 25 ps |
+| `function` | 5 | 18.4 | 5 corners; a power-up run of 6 us, then a tone run of 600 ns at 50 ps |
+| `model` | 5 | 16.3 | 5 corners; compression sweeps of 8 levels a stage at 25 ps; 30 offset copies, one operating point each; two-ports and noise at four frequencies |
+| `modes` | 15 | 14.2 | 5 corners and 10 runs of two planted faults; 18 us with no signal, steps up to 5 ns |
+| `dc` | 57 | 8.4 | 5 corners, 30 mismatch samples, 12 crossings and 10 reference corners; 3.5 us |
+| `wake` | 5 | 6.6 | 5 corners; 950 ns at 200 ps with a 250 MHz tone |
+| `noise` | 32 | 2.7 | 5 corners, 5 runs of a planted fault, 12 crossings and 10 reference corners |
+| `overdrive` | 5 | 2.3 | 5 corners; codes 0 and 7 at 250 MHz and 1 GHz, 15 ns each at a twentieth of the period |
+| `attenuator_loaded` | 10 | 2.1 | 5 corners and 5 runs of the layout fault |
 | `stability` | 17 | 1.3 | 5 corners and 12 crossings |
-| `input_stage` | 5 | 0.5 | 5 corners |
-| all benches | 370 | 110.8 | |
+| `input_stage` | 5 | 0.2 | 5 corners |
+| all benches | 370 | 124.8 | |
 
 Longer design targets, not run by CI:
 

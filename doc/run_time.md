@@ -1,6 +1,6 @@
 # Run time
 
-CI may run on a machine of 2 cores within two hours, so a whole `make check` is held to 100 core-minutes of simulation, counted as the user and system time of its child processes (`/usr/bin/time make check`). That leaves room for the rows still to come. Every bench's cost is set by counts, never by a clock, and no locked row, corner, crossing or mismatch sample was dropped to reach it.
+CI runs on a machine of 8 cores, and the specification aims it at 30 minutes, so a clean-clone `.ci/run` must finish within 30 minutes of wall time, with `make check` running one sign-off worker a core. The core-minutes of `make check`, the user and system time of its child processes (`/usr/bin/time make check`), are counted to steer where the time goes. Until the section "Workers and wall time" below they were held to 100, for CI machines of 2 cores. Every bench's cost is set by counts, never by a clock, and no locked row, corner, crossing or mismatch sample was dropped to reduce it.
 
 ## Where the time went
 
@@ -82,5 +82,8 @@ The same tone run took 205 s of CPU in that `.ci/run`, where eight sign-off work
 
 With all of these the clean-clone `.ci/run` of 5e8ba54 (2026-12-21, started 02:00 UTC, two workers) exited 0 and took 108.9 core-minutes in `make check` (6403 s user, 131 s system, 3409 s), still over the cap, so the run time stands in `signoff/pending`. Its `p1db` bench alone took 22.9 core-minutes against 17.8 in the run of c8816cb with one level fewer at code 0, so the cost of one run on this machine moves by more than the work does. What would still bring the check under the cap without dropping a row, a corner or a sample is a cheaper transient: the peaking's extra rejected steps, or operating points that need no gmin stepping away from 27 C.
 
-`.option noopiter` has a cost that the clean-clone run did not show: in `make rc-check` on 5e8ba54 (2026-12-21, started 02:58 UTC), with both cells extracted with their wire resistance, 3 of the 30 mismatch runs of `ac` at slow_hot failed their operating point after gmin stepping, source stepping and the transient fallback. Whether they would pass with the first Newton attempt kept was not run. The option should be checked against that, or set only where the attempt is known to fail.
+`.option noopiter` has a cost that the clean-clone run did not show: in `make rc-check` on 5e8ba54 (2026-12-21, started 02:58 UTC), with both cells extracted with their wire resistance, 3 of the 30 mismatch runs of `ac` at slow_hot failed their operating point after gmin stepping, source stepping and the transient fallback. Whether they would pass with the first Newton attempt kept was not run. The option should be checked against that, or set only where the attempt is known to fail. In `make rc-check` on c4b678e, the same design with the same options (2026-12-21, started 13:09 UTC), all 30 of those runs converged by dynamic gmin stepping, so the failure did not recur there, and its cause was not found.
 
+## Workers and wall time
+
+Two workers held the core-minutes down but took 57 minutes of wall time on 8 cores in the clean-clone run of 5e8ba54. `make check` now runs one worker a core. The clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC, eight workers, nothing else running) exited 0 after 1304 s. Its `make check` took 1268 s and 123.6 core-minutes (7289 s user, 127 s system), with the same verdicts and the same worst figure of every row as the run of 5e8ba54. The benches and their counts were the same in both runs, so the 14.7 core-minutes more come from the eight workers slowing each other and from this machine's spread from run to run, which the section above found large.
