@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added the last two cases. The table keeps each case with its severity, what was done and the test or run of this project that covers it. Figures in the last column name the run that made them. All of them are schematic figures.
+The plan was reviewed before any design work, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added the two cases before the last, and runs of the landed sequencer through short pulses the last. The table keeps each case with its severity, what was done and the test or run of this project that covers it. Figures in the last column name the run that made them. All of them are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +159,7 @@ The signed IP was run as its receiver will use it: with the reference absent and
      - serious
      - The pair's currents mirrored into a difference with no common-mode current, injection behind the base feed at a node held by a MIM, inputs working up to the supply or clamped, and a start-up row with the loop on.
      - Later work: the loop's rows.
+   * - A 200 ns low pulse on ``enable``, a 110 ns high pulse or a 200 ns reference dropout leaves the sequencer's delays charged, and an input-stage HBT passes 1.5 V.
+     - serious
+     - None yet. The datasheet asks for 2 us in each state.
+     - No bench.

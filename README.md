@@ -14,15 +14,15 @@ The receiver uses the IP from 163 MHz to 2 GHz. Every shunt arm of the ladder ca
 
 The attenuator is terminated at both ends in about 50 ohm, because the input stage's shunt feedback sets its input resistance as a ratio of rppd resistors, and its element values are fitted against that real termination at all five corners at once. Each section puts one switch resistance in the path in both of its states, so the spread of the switches' on-resistance over the corners cancels to first order. Every switch is written as `m` copies of its drawn 20 um finger, which is what the extraction gives.
 
-A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 2e-5 dB (`make check` of 2026-12-20, started 10:06 UTC), and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
+A Python cascade model in `model/` composes the three blocks of the signal path from their own simulations at each corner. It gives the gain at each code, the step errors, the noise figure, the compression and the offset, and from these the receiver's sensitivity and dynamic range. Its gain agrees with the whole IP's to 3.4e-5 dB at every code and corner (the clean-clone run of c4b678e named under "Results"), and its noise figure and compression points are compared with the transistors' in the datasheet (see the note "Cascade model" in `doc/`).
 
 The attenuator and the input stage are drawn by one klayout.db script, `layout/vga_core.py`, and every row of the specification simulates them extracted. The output stage and the mirror stay schematics with estimated wire loads. The supply-fed half of the mirror's reference makes the collector drops follow the supply and the rppd corner, which keeps every HBT at least 50 mV under the 1.5 V limit at the locked corners and at twelve crossings of the specification's ranges.
 
-The IP is biased only while its `enable` pin is high and a reference detector finds the bench reference good. Otherwise it is in power-down: PMOS headers cut both stages' collector rails, which are then held at vss, the bias lines are pulled to vss and the forced reference is sunk, so that no HBT sees the supply. Waking, the bias comes up first and the headers close about 150 ns later. Both rails sit lower than the no-signal headroom needs, so that a -10 dBm input, which cuts a half off and swings its collector to its rail, keeps every HBT under 1.5 V. The notes "Power-down and wake-up", "Reference detector" and "Headroom under overdrive" in `doc/` give the design and its failures.
+The IP is biased only while its `enable` pin is high and a reference detector finds the bench reference good. Otherwise it is in power-down: PMOS headers cut both stages' collector rails, which are then held at vss, the bias lines are pulled to vss and the forced reference is sunk, so that no HBT sees the supply. Waking, the bias comes up first and the headers close about 150 ns later. The detector keeps the IP safe with the reference absent, late or ramped out over 4 us, but a dropout of 200 ns while awake takes an input-stage HBT past 1.5 V. Both rails sit lower than the no-signal headroom needs, so that a -10 dBm input, which cuts a half off and swings its collector to its rail, keeps every HBT under 1.5 V at the corners without mismatch. With the kit's mismatch at fast_cold a -10 dBm burst at code 0 takes an input-stage HBT past 1.5 V in some samples. The notes "Power-down and wake-up", "Reference detector" and "Headroom under overdrive" in `doc/` give the design and its failures.
 
 ## Results
 
-The figures are from the clean-clone `.ci/run` of 5e8ba54 (2026-12-21, started 02:00 UTC), which ran `signoff run` on the five configurations in `signoff/`. The datasheet, `doc/datasheet.md`, gives every row with its source and run, the band's figures at every code and frequency, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn. The three cell and reference configurations ended in SIGNOFF PASS. `vga` and `vga_crossed` ended in SIGNOFF OPEN, because the band rows that they miss stand in `signoff/pending`; every other row of theirs is met and four of the five planted faults of `vga` are caught.
+The figures are from the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC), which ran `signoff run` on the five configurations in `signoff/` and gave every figure of the earlier run of 5e8ba54 that `signoff/pending` cites to its printed digits. The datasheet, `doc/datasheet.md`, gives every row with its source and run, the band's figures at every code and frequency, and the receiver's sensitivity and dynamic range at each corner. The locked corners are typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss, 2.3 V, -40 and 85 C) and fast_cold and fast_hot (ff, 2.7 V, -40 and 85 C). Rows with samples draw 30 fixed mismatch seeds. Each figure is the worst over its corners, with the attenuator and the input stage extracted and the output stage and the mirror as schematics. signoff labels such a mix "schematic", because two blocks are not drawn. The three cell and reference configurations ended in SIGNOFF PASS. `vga` and `vga_crossed` ended in SIGNOFF OPEN, because the band rows that they miss stand in `signoff/pending`; every other row of theirs is met and four of the five planted faults of `vga` are caught.
 
 | Quantity | Specification | Worst | Where |
 |---|---|---|---|
@@ -72,7 +72,7 @@ Other figures of the same run, which no row judges:
 | Reference at which the IP wakes, rising, and sleeps, falling | 0.57 to 0.78 mA, and 0.35 to 0.57 mA | `modes` |
 | Input reflection in power-down | -2.2 to -1.9 dB | `wake` |
 
-The signed rows extract capacitance only. `make rc-check`, which adds the wire resistance of both drawn cells, was started on 5e8ba54 after its clean-clone run (2026-12-21, 02:58 UTC). Its `noise` run gives 5.60 dB at slow_hot against the signed 5.45 dB, inside the 5.9 dB limit. Its nominal `ac` runs give a step error of 0.131 dB at fast_cold and 0.233 dB at slow_hot with wire resistance. Three of its 30 mismatch runs at slow_hot failed their operating point, so its 3-sigma step error was not measured; the note "Run time" gives the likely cause.
+The signed rows extract capacitance only. `make rc-check`, which adds the wire resistance of both drawn cells, was run on c4b678e after its clean-clone run (2026-12-21, started 13:09 UTC), and each of its 63 runs printed its figures. Its `noise` run gives 5.60 dB at slow_hot against the signed 5.45 dB, inside the 5.9 dB limit. Its 3-sigma step error is 0.158 dB at fast_cold and 0.295 dB at slow_hot, against the signed 0.205 and 0.175 dB, so at slow_hot the wire resistance leaves 0.005 dB of the 0.3 dB limit. The datasheet's section "Wire resistance" gives every figure of that run.
 
 ### Drawn cells
 
@@ -89,7 +89,7 @@ The pictures are made by `layout/plot.py` from the GDS that `make layout` builds
 
 ### Crossed corners
 
-`signoff/vga_crossed.toml` runs the short benches at twelve crossings of the specification's ranges (slow parts at the high supply, fast parts at the low supply, passives against transistors and the switches skewed), with both Vce rows at 1.45 V. Every row is met there. The highest Vce under signal is 1.270 V, with fast passives against slow transistors at 2.7 V and 85 C. The figures of every crossing are in the note "Crossed corners" in `doc/`.
+`signoff/vga_crossed.toml` runs the short benches at twelve crossings of the specification's ranges (slow parts at the high supply, fast parts at the low supply, passives against transistors and the switches skewed), with both Vce rows at 1.45 V. Every row is met there except the band rows that stand in `signoff/pending`. The highest Vce under signal is 1.214 V, with fast passives against slow transistors at 2.7 V and 85 C. The figures of every crossing are in the note "Crossed corners" in `doc/`.
 
 ### Planted faults
 
@@ -148,7 +148,7 @@ Longer design targets, not run by CI:
 | `make compare-switch` | one drawn bypass switch between 50-ohm ends: schematic, Magic's netlist and the merged netlist, both states, five corners |
 | `make compare-attenuator` | the attenuator into the input stage, schematic against extracted, five corners |
 | `make overdrive-grid` | a -10 dBm burst at every code at 163 MHz, 250 MHz, 1 GHz and 2 GHz, five corners, with the gain's recovery after it; over an hour on five cores (see the note "Overdrive grid") |
-| `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), 22.5 core-minutes on 217419f |
+| `make rc-check` | both drawn cells extracted with their wire resistance: `noise` at slow_hot and `ac` with its mismatch samples at fast_cold and slow_hot (`signoff/rc/vga_rc.toml`), 51.0 core-minutes and 561 s on eight cores on c4b678e, the layout included |
 | `make datasheet RUN="..." RC_RUN="..."` | `doc/datasheet.md` and its plots in `doc/img/` from the runs that the last `make check` left in `build/signoff` and the last `make rc-check` left in `build/rc`, with RUN and RC_RUN naming those runs; its plots need matplotlib, which `.ci/run` installs for the datasheet's tests |
 
 ## Layout of the repository

@@ -17,7 +17,7 @@ Every figure below comes from one run, @RUN@, unless a table says otherwise. The
 | `inp`, `inn` | input | signal input, one half each, 50 ohm, AC-coupled inside, DC at 0 V |
 | `outp`, `outn` | output | signal output, one half each, 50-ohm back-terminated collectors at about 1.1 V (typical), to be AC-coupled into the load |
 | `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 1.6 Mohm to `vss` inside so that an open pin reads 0 |
-| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside |
+| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside; must stay in each state for at least 2 us (see "Power-down and the reference") |
 | `iref` | input | bias reference, 1 mA within 10% sunk from a current source at the supply, at about 1.2 V; sunk to `vss` in power-down |
 | `vdd` | supply | 2.3 to 2.7 V |
 | `vss` | ground | |
@@ -31,8 +31,8 @@ Every figure below comes from one run, @RUN@, unless a table says otherwise. The
 | Signal frequency of the specification's rows | 1 GHz |
 | Signal frequencies of the band rows | 163 MHz, 250 MHz, 1 GHz and 2 GHz |
 | Source and load | 50 ohm on each half, the load behind a DC block |
-| Reference | 1 mA into `iref`, 0.9 to 1.1 mA |
-| Largest input | -10 dBm a half, every code |
+| Reference | 1 mA into `iref`, 0.9 to 1.1 mA without mismatch; with the kit's mismatch a part at the fast corners can stay in power-down near 0.9 mA |
+| Largest input | -10 dBm a half, every code, at the corners without mismatch; with the kit's mismatch at fast_cold a -10 dBm burst at code 0 takes an input-stage HBT past 1.5 V in some samples |
 | Corners | typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss with rppd, MIM and HBT wcs, 2.3 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 85 C) |
 
 Gain against code, with the attenuation of the code pins adding up:
@@ -110,7 +110,9 @@ The edges where the differential gain falls 3 dB under its value at 1 GHz, as th
 
 ## Power-down and the reference
 
-The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its final value, read at 250 MHz in the `wake` bench.
+The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its gain over the last 100 ns of the `wake` bench's run, which ends 900 ns after `enable`, read at 250 MHz. An overshoot after the boost's release is still decaying then, so these figures read short of the time to the settled gain.
+
+The sequencer's delays keep their charge from one change of `enable` to the next, so `enable` must stay in each state for at least 2 us, the time for which the `modes` bench holds power-down. Shorter pulses are not safe. At fast_cold and code 0, with the inputs terminated, a low pulse of 200 ns on an awake IP or a high pulse of 110 ns on a sleeping one takes an input-stage HBT past the specification's 1.5 V. The detector keeps the IP safe with the reference absent, late or ramped out over 4 us, but a dropout of 200 ns while awake takes an input-stage HBT past 1.5 V in the same way. No bench of the project makes a short pulse or a dropout, so the table below does not cover these cases.
 
 @POWERDOWN@
 

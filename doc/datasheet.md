@@ -2,9 +2,9 @@
 
 # kerbel IF VGA, IHP SG13G2
 
-The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer and drives a 50-ohm load on each half at 1 GHz. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical it gives 20.7 dB at code 0 with a noise figure of 4.2 dB, and draws 71 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
+The IP is the IF variable-gain amplifier of a 245 GHz gas-sensing receiver. It follows a passive subharmonic mixer, whose IF runs from 163 MHz to 2 GHz, and drives a 50-ohm load on each half. The signal path is pseudo-differential: a switched 50-ohm pi attenuator of 3, 6 and 12 dB sections, an AC-coupled common-emitter input stage with shunt feedback, and a common-emitter output stage with a 50-ohm back-termination. A current mirror biases both stages from a 1 mA reference. The gain steps by 3 dB a code over eight codes, set by three static pins, so the IP has no logic. At typical and 1 GHz it gives 24.0 dB at code 0 with a noise figure of 4.2 dB, and draws 71 mW. It adds 21 dB of input range to the fixed amplifier that it replaces.
 
-Every figure below comes from one run, the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
+Every figure below comes from one run, the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC), unless a table says otherwise. The attenuator and the input stage are drawn and simulated extracted (Magic, capacitance only). The output stage and the mirror are schematics with estimated wire loads. The source column says which:
 
 | Source | Meaning |
 |---|---|
@@ -19,7 +19,7 @@ Every figure below comes from one run, the clean-clone `.ci/run` of 217419f (202
 | `inp`, `inn` | input | signal input, one half each, 50 ohm, AC-coupled inside, DC at 0 V |
 | `outp`, `outn` | output | signal output, one half each, 50-ohm back-terminated collectors at about 1.1 V (typical), to be AC-coupled into the load |
 | `code0`, `code1`, `code2` | input | gain code, 3, 6 and 12 dB of attenuation when high, at 0 V or the supply, 1.6 Mohm to `vss` inside so that an open pin reads 0 |
-| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside |
+| `enable` | input | high at the supply to bias the IP, low or open for power-down, 1.6 Mohm to `vss` inside; must stay in each state for at least 2 us (see "Power-down and the reference") |
 | `iref` | input | bias reference, 1 mA within 10% sunk from a current source at the supply, at about 1.2 V; sunk to `vss` in power-down |
 | `vdd` | supply | 2.3 to 2.7 V |
 | `vss` | ground | |
@@ -30,10 +30,11 @@ Every figure below comes from one run, the clean-clone `.ci/run` of 217419f (202
 |---|---|
 | Supply | 2.3 to 2.7 V, 2.5 V typical |
 | Temperature | -40 to 85 C, 27 C typical |
-| Signal frequency of the rows | 1 GHz |
+| Signal frequency of the specification's rows | 1 GHz |
+| Signal frequencies of the band rows | 163 MHz, 250 MHz, 1 GHz and 2 GHz |
 | Source and load | 50 ohm on each half, the load behind a DC block |
-| Reference | 1 mA into `iref`, 0.9 to 1.1 mA |
-| Largest input | -10 dBm a half, every code |
+| Reference | 1 mA into `iref`, 0.9 to 1.1 mA without mismatch; with the kit's mismatch a part at the fast corners can stay in power-down near 0.9 mA |
+| Largest input | -10 dBm a half, every code, at the corners without mismatch; with the kit's mismatch at fast_cold a -10 dBm burst at code 0 takes an input-stage HBT past 1.5 V in some samples |
 | Corners | typical (tt, 2.5 V, 27 C), slow_cold and slow_hot (ss with rppd, MIM and HBT wcs, 2.3 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.7 V, -40 and 85 C) |
 
 Gain against code, with the attenuation of the code pins adding up:
@@ -51,32 +52,38 @@ Gain against code, with the attenuation of the code pins adding up:
 
 ## Performance
 
-Every row of the specification and the project's own rows, at the worst of the five corners. Rows with samples draw 30 fixed mismatch seeds, and their figure is the mean less or plus three standard deviations, whichever is nearer its limit.
+Every row of the specification and the project's own rows, at the worst of the five corners. Rows with samples draw 30 fixed mismatch seeds, and their figure is the mean less or plus three standard deviations, whichever is nearer its limit. The band rows (`band_gain`, `band_step_error`, `band_noise_figure` and `input_match`) take the worst of the band's four frequencies, and "IF band" below gives each of them.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 18.82 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.2199 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | 7.149 mV | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.474 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -2.676 dBm | slow_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1528 dB | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 71.2 mW | typical | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.051 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 20.56 dB | typical | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 18.63 dB | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.528 | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 3.909e-05 dB | slow_hot | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.264 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.22 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_reference`: highest collector-emitter voltage of any HBT with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out, enable high | at most 1.45 V | 1.296 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_overdrive`: highest collector-emitter voltage of any HBT under a -10 dBm burst a half from a zero crossing, codes 0 and 7, 250 MHz and 1 GHz | at most 1.5 V | 1.432 V | fast_cold | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `powerdown_current`: supply current in power-down, with the reference absent and with it forced, besides the reference and the pins' pull-downs | at most 10 uA | 6.251 uA | fast_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_powerdown`: highest collector-emitter voltage of any HBT through power-down entry, power-down and wake-up | at most 1.45 V | 1.248 V | fast_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `wake_up`: time from enable high to the gain at code 0 within 0.1 dB of its final value, 250 MHz | at most 1000 ns | 512 ns | slow_hot | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.53 dBm | slow_hot | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 97.55 dB | slow_cold | model | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half, attenuator and input stage extracted | at least 16.6 dB | 21.97 dB | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz | at most 0.3 dB | 0.2047 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `offset`: differential DC output offset with the inputs terminated, mismatch only | -15 to 15 mV | 9.972 mV | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.454 dB | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `noise_figure_stretch`: stretch goal for the noise figure at code 0 (stretch, gates nothing) | at most 4.5 dB | 5.454 dB | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -6.571 dBm | slow_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `imbalance`: gain of the positive half less that of the negative half at code 0, 1 GHz | -0.5 to 0.5 dB | 0.1082 dB | typical, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `power`: supply power with the bench reference, no signal, from a settled transient | at most 80 mW | 71.2 mW | typical | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.5 V | 1.051 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `function_typical`: gain at code 0 from a transient of the whole IP after power-up, with a 1 GHz tone through 50-ohm sources | at least 16.6 dB | 23.9 dB | typical | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `function`: the same transient of the whole IP at every corner | at least 16.6 dB | 21.83 dB | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.357 | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `model_agreement`: largest difference between the cascade model's gain and the transistors' at any code | at most 0.3 dB | 3.402e-05 dB | slow_hot | model | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.205 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_switching`: highest collector-emitter voltage of any HBT through power-up and the code changes 7 to 0 and 0 to 7 | at most 1.45 V | 1.127 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_reference`: highest collector-emitter voltage of any HBT with the reference absent, ramped in late to 1.1 mA, at 0.9 mA and ramped out, enable high | at most 1.45 V | 1.283 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_overdrive`: highest collector-emitter voltage of any HBT under a -10 dBm burst a half from a zero crossing, codes 0 and 7, 250 MHz and 1 GHz | at most 1.5 V | 1.415 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `powerdown_current`: supply current in power-down, with the reference absent and with it forced, besides the reference and the pins' pull-downs | at most 10 uA | 6.25 uA | fast_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_powerdown`: highest collector-emitter voltage of any HBT through power-down entry, power-down and wake-up | at most 1.45 V | 1.112 V | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `wake_up`: time from enable high to the gain at code 0 within 0.1 dB of its final value, 250 MHz | at most 1000 ns | 528 ns | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_gain`: lowest transducer gain at code 0 over 163 MHz, 250 MHz, 1 GHz and 2 GHz | at least 16.6 dB | 17.74 dB | fast_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, over 163 MHz, 250 MHz, 1 GHz and 2 GHz | at most 0.3 dB | 0.9952 dB | fast_cold, 3sigma of 30 samples | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_noise_figure`: highest noise figure at code 0 over 163 MHz, 250 MHz, 1 GHz and 2 GHz | at most 5.9 dB | 7.57 dB | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_edges_low`: lower 3-dB edge of the differential gain against its value at 1 GHz, the higher of codes 0 and 7 | at most 100 MHz | 308.1 MHz | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_edges_high`: upper 3-dB edge of the differential gain against its value at 1 GHz, the lower of codes 0 and 7 | at least 2200 MHz | 2057 MHz | slow_hot | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `input_match`: worst differential input reflection over the eight codes at 163 MHz, 250 MHz, 1 GHz and 2 GHz | at most -10 dB | -3.446 dB | fast_cold | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `receiver_sensitivity`: receiver sensitivity at the amplifier's input, -174 dBm + 10 log(1 MHz) + NF + 10 dB, NF from the cascade model | at most -98.1 dBm | -98.55 dBm | slow_hot | model | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `receiver_dynamic_range`: input P1dB at code 7 less the sensitivity, both from the cascade model, against 76.6 dB for the fixed amplifier | at least 88.1 dB | 93.86 dB | slow_cold | model | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
 
 ![Gain against code](img/gain_vs_code.png)
 
@@ -94,11 +101,11 @@ The receiver's budget uses a 1 MHz noise bandwidth and 10 dB of required SNR, so
 
 | Corner | NF, model (dB) | NF, transistors (dB) | P1dB code 7, model (dBm) | P1dB code 7, transistors (dBm) | Sensitivity (dBm) | Dynamic range (dB) | Over the fixed amplifier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 4.24 | 4.24 | -1.19 | -1.04 | -99.8 | 98.6 | 22.0 |
-| slow_cold | 3.46 | 3.46 | -3.00 | -2.68 | -100.5 | 97.5 | 20.9 |
-| slow_hot | 5.47 | 5.47 | -0.63 | -0.28 | -98.5 | 97.9 | 21.3 |
-| fast_cold | 3.07 | 3.07 | -1.36 | -1.25 | -100.9 | 99.6 | 23.0 |
-| fast_hot | 4.86 | 4.86 | 0.77 | 0.74 | -99.1 | 99.9 | 23.3 |
+| typical | 4.24 | 4.24 | -4.88 | -4.79 | -99.8 | 94.9 | 18.3 |
+| slow_cold | 3.46 | 3.46 | -6.69 | -6.57 | -100.5 | 93.9 | 17.3 |
+| slow_hot | 5.45 | 5.45 | -4.04 | -3.79 | -98.5 | 94.5 | 17.9 |
+| fast_cold | 3.08 | 3.08 | -5.47 | -5.40 | -100.9 | 95.5 | 18.9 |
+| fast_hot | 4.85 | 4.85 | -3.12 | -3.09 | -99.1 | 96.0 | 19.4 |
 
 The model composes the attenuator at each code, the input stage and the output stage as differential two-ports at 1 GHz, each simulated with its bias at the run's corner. Gain is the chain-matrix cascade between 50-ohm ends. The noise figure is the Friis cascade of each block's noise factor, simulated behind the output impedance of what precedes it. Compression is the cascaded input P1dB of the two stages, each swept between its real source and load. The attenuator is swept too, from -20 dBm to 10 dB above the stages' point. Where its gain falls by 1 dB within that sweep, its point joins the cascade. Otherwise the cascade takes it as linear, and the table below gives its gain change at the top of the sweep. The offset is three standard deviations of 30 separate copies of the output stage, each with its own mirror, under the kit's mismatch models. The input stage's offset does not reach the output, because the output stage is AC-coupled.
 
@@ -106,65 +113,102 @@ Model against transistors, beyond the gain that the agreement row holds:
 
 | Corner | Largest gain difference (dB) | P1dB code 0, model (dBm) | P1dB code 0, transistors (dBm) | Attenuator's gain change at its sweep's top, code 7 (dB) | Offset of the output stage, model (mV, 3 sigma) |
 |---|---|---|---|---|---|
-| typical | 2.8e-05 | -22.16 | -22.35 | 0.43 | 7.8 |
-| slow_cold | 3.2e-05 | -24.01 | -24.00 | 0.61 | 6.9 |
-| slow_hot | 3.9e-05 | -21.60 | -21.91 | 0.08 | 8.3 |
-| fast_cold | 2.5e-05 | -22.33 | -22.43 | 0.54 | 6.6 |
-| fast_hot | 2.8e-05 | -20.21 | -20.60 | 0.13 | 8.8 |
+| typical | 2.6e-05 | -25.85 | -25.90 | 0.28 | 9.8 |
+| slow_cold | 2.8e-05 | -27.76 | -27.81 | 0.35 | 8.6 |
+| slow_hot | 3.4e-05 | -25.13 | -25.32 | 0.29 | 10.2 |
+| fast_cold | 2.1e-05 | -26.37 | -26.41 | 0.27 | 8.3 |
+| fast_hot | 2.4e-05 | -24.06 | -24.15 | 0.28 | 11.0 |
 
 The whole IP's output offset from the transistors is the `offset` row above (typical, 30 samples).
 
-## Input reflection
-
-Differential input reflection at 1 GHz, in dB, at each code. The plan aimed at -10 dB, which is missed. It stands in `signoff/pending`.
-
-| Corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
-|---|---|---|---|---|---|---|---|---|
-| typical | -7.2 | -9.9 | -10.1 | -11.8 | -8.3 | -10.7 | -10.4 | -12.0 |
-| slow_cold | -7.4 | -10.1 | -10.3 | -12.1 | -8.1 | -10.7 | -10.5 | -12.3 |
-| slow_hot | -6.5 | -8.6 | -8.8 | -9.9 | -7.5 | -9.2 | -8.9 | -10.0 |
-| fast_cold | -7.2 | -9.9 | -10.6 | -12.1 | -8.9 | -11.3 | -11.2 | -12.6 |
-| fast_hot | -7.0 | -9.7 | -10.0 | -11.7 | -8.5 | -10.7 | -10.3 | -12.0 |
-
 ## IF band
 
-The band edges where the differential gain falls 3 dB under its value at 1 GHz, from the `stability` bench's S-parameters (10 MHz to 30 GHz).
+The specification's rows are taken at 1 GHz. The receiver uses the IP from 163 MHz to 2 GHz, and the band rows hold the same limits at 163 MHz, 250 MHz, 1 GHz and 2 GHz. Two more rows bound the 3-dB band at codes 0 and 7. Their worst figures stand against their limits in "Performance" above. The tables below give each code at each frequency. Every cell is the worst of the five corners, named beside it, from the nominal runs. These carry no mismatch, which only the `band_step_error` row adds.
 
-| Corner | code 0, low (MHz) | code 0, high (GHz) | code 7, low (MHz) | code 7, high (GHz) |
+Transducer gain in dB, the lowest corner:
+
+| Code | 163 MHz | 250 MHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
-| typical | 248 | 2.04 | 217 | 2.38 |
-| slow_cold | 245 | 1.87 | 229 | 2.16 |
-| slow_hot | 148 | 1.75 | 71 | 2.00 |
-| fast_cold | 319 | 2.54 | 279 | 3.00 |
-| fast_hot | 204 | 2.29 | 93 | 2.70 |
+| 0 | 17.74 (fast_hot) | 19.79 (fast_hot) | 21.97 (slow_hot) | 19.21 (slow_hot) |
+| 1 | 15.16 (fast_hot) | 17.01 (fast_hot) | 18.91 (slow_hot) | 16.14 (slow_hot) |
+| 2 | 12.51 (fast_hot) | 14.18 (fast_hot) | 15.88 (slow_hot) | 13.06 (slow_hot) |
+| 3 | 9.56 (fast_hot) | 11.19 (fast_hot) | 12.86 (slow_hot) | 10.10 (slow_hot) |
+| 4 | 6.41 (fast_hot) | 8.14 (fast_hot) | 9.91 (slow_hot) | 7.52 (slow_hot) |
+| 5 | 3.39 (fast_hot) | 5.12 (fast_hot) | 6.91 (slow_hot) | 4.56 (slow_hot) |
+| 6 | 0.43 (fast_hot) | 2.15 (fast_hot) | 3.91 (slow_hot) | 1.53 (slow_hot) |
+| 7 | -2.63 (fast_hot) | -0.90 (fast_hot) | 0.90 (slow_hot) | -1.40 (slow_hot) |
+
+Step error against 3 dB a code from code 0, in dB, the corner of largest magnitude with its sign:
+
+| Code | 163 MHz | 250 MHz | 1 GHz | 2 GHz |
+|---|---|---|---|---|
+| 1 | +0.41 (fast_hot) | +0.22 (fast_cold) | +0.10 (fast_cold) | +0.26 (fast_cold) |
+| 2 | +0.79 (fast_cold) | +0.44 (fast_cold) | -0.09 (slow_hot) | -0.15 (slow_hot) |
+| 3 | +0.82 (fast_hot) | +0.42 (fast_cold) | -0.11 (slow_hot) | +0.28 (fast_hot) |
+| 4 | +0.91 (fast_cold) | +0.55 (fast_cold) | -0.11 (slow_cold) | +0.31 (slow_hot) |
+| 5 | +0.79 (fast_cold) | +0.47 (fast_cold) | +0.07 (fast_hot) | +0.39 (fast_hot) |
+| 6 | +0.92 (fast_cold) | +0.57 (fast_cold) | +0.13 (fast_cold) | +0.38 (fast_hot) |
+| 7 | +0.79 (fast_cold) | +0.47 (fast_cold) | +0.12 (fast_cold) | +0.55 (fast_hot) |
+
+Differential input reflection in dB, the highest corner:
+
+| Code | 163 MHz | 250 MHz | 1 GHz | 2 GHz |
+|---|---|---|---|---|
+| 0 | -3.4 (fast_cold) | -5.1 (fast_cold) | -6.5 (slow_hot) | -3.6 (slow_hot) |
+| 1 | -5.9 (fast_cold) | -7.8 (fast_cold) | -10.1 (fast_cold) | -7.4 (slow_cold) |
+| 2 | -7.3 (fast_cold) | -9.4 (fast_cold) | -8.6 (slow_hot) | -5.5 (slow_hot) |
+| 3 | -8.1 (fast_cold) | -10.4 (fast_cold) | -10.9 (slow_hot) | -8.3 (slow_hot) |
+| 4 | -8.6 (fast_cold) | -9.9 (slow_hot) | -7.3 (slow_hot) | -4.2 (slow_hot) |
+| 5 | -8.9 (fast_cold) | -11.2 (slow_hot) | -10.2 (slow_hot) | -7.6 (slow_cold) |
+| 6 | -9.1 (fast_cold) | -10.5 (slow_hot) | -8.6 (slow_hot) | -5.5 (slow_hot) |
+| 7 | -9.0 (fast_cold) | -11.5 (fast_cold) | -10.8 (slow_hot) | -8.1 (slow_hot) |
+
+Noise figure at code 0 in dB from the `noise` bench, the highest corner:
+
+|  | 163 MHz | 250 MHz | 1 GHz | 2 GHz |
+|---|---|---|---|---|
+| noise figure, code 0 (dB) | 4.90 (slow_hot) | 4.70 (slow_hot) | 5.45 (slow_hot) | 7.57 (slow_hot) |
+
+![Gain against frequency at every code, typical](img/gain_vs_frequency.png)
+
+### 3-dB band
+
+The edges where the differential gain falls 3 dB under its value at 1 GHz, as the `stability` bench prints them from its S-parameters (10 MHz to 30 GHz). The table gives the highest lower edge and the lowest upper edge of the five corners. An edge that lies beyond the sweep is printed as the sweep's end, so the band is then at least that wide.
+
+| Code | Lower edge (MHz) | Upper edge (MHz) |
+|---|---|---|
+| 0 | 308 (fast_cold) | 2057 (slow_hot) |
+| 7 | 292 (fast_cold) | 2183 (slow_hot) |
 
 ![Gain against frequency at codes 0 and 7](img/frequency.png)
 
 ## Power-down and the reference
 
-The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its final value, read at 250 MHz in the `wake` bench.
+The IP is biased while `enable` is high and a detector finds the reference good. Otherwise it is in power-down: the stages' collector rails are cut by PMOS headers and held at `vss`, the bias lines are pulled to `vss`, and the reference that the receiver forces into `iref` is sunk there. Waking, the bias comes up first and the headers close about 150 ns later. The detector wakes the IP on a rising reference and puts it back to sleep on a falling one at the currents below, from the `modes` bench, which ramps the reference over 4 us. The supply current in power-down leaves out the reference and the pins' pull-downs. The wake-up runs from `enable` high until the gain at code 0 stays within 0.1 dB of its gain over the last 100 ns of the `wake` bench's run, which ends 900 ns after `enable`, read at 250 MHz. An overshoot after the boost's release is still decaying then, so these figures read short of the time to the settled gain.
+
+The sequencer's delays keep their charge from one change of `enable` to the next, so `enable` must stay in each state for at least 2 us, the time for which the `modes` bench holds power-down. Shorter pulses are not safe. At fast_cold and code 0, with the inputs terminated, a low pulse of 200 ns on an awake IP or a high pulse of 110 ns on a sleeping one takes an input-stage HBT past the specification's 1.5 V. The detector keeps the IP safe with the reference absent, late or ramped out over 4 us, but a dropout of 200 ns while awake takes an input-stage HBT past 1.5 V in the same way. No bench of the project makes a short pulse or a dropout, so the table below does not cover these cases.
 
 | Corner | Wakes at (mA) | Sleeps at (mA) | Power-down current (uA) | Highest Vce, reference (V) | Highest Vce, power-down (V) | Wake-up (ns) | Input reflection asleep (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.666 | 0.449 | 3.7 | 1.249 | 0.959 | 448 | -2.0 |
-| slow_cold | 0.578 | 0.347 | 2.2 | 1.226 | 0.892 | 384 | -1.9 |
-| slow_hot | 0.571 | 0.357 | 3.0 | 1.231 | 0.805 | 512 | -2.1 |
-| fast_cold | 0.780 | 0.558 | 4.7 | 1.296 | 1.226 | 400 | -2.0 |
-| fast_hot | 0.772 | 0.569 | 6.3 | 1.293 | 1.248 | 480 | -2.1 |
+| typical | 0.666 | 0.449 | 3.7 | 1.213 | 0.875 | 480 | -2.0 |
+| slow_cold | 0.578 | 0.347 | 2.2 | 1.201 | 0.891 | 480 | -1.9 |
+| slow_hot | 0.571 | 0.357 | 3.0 | 1.187 | 0.802 | 528 | -2.1 |
+| fast_cold | 0.780 | 0.558 | 4.7 | 1.283 | 1.112 | 400 | -2.0 |
+| fast_hot | 0.772 | 0.569 | 6.2 | 1.213 | 0.984 | 432 | -2.2 |
 
 Every row of the `ac`, `noise`, `p1db` and `dc` benches also holds at both ends of the reference's range at the five corners, without mismatch samples (`signoff/vga_reference.toml`):
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain_reference`: transducer gain at code 0, 1 GHz, at both ends of the reference's range | at least 16.6 dB | 18.53 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `step_error_reference`: largest error of any code's gain against its nominal 3 dB step, no mismatch | at most 0.3 dB | 0.1334 dB | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `imbalance_reference`: gain of the positive half less that of the negative half at code 0, no mismatch | -0.5 to 0.5 dB | 0.03854 dB | fast_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `noise_figure_reference`: noise figure at code 0, 1 GHz | at most 5.9 dB | 5.527 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `p1db_reference`: input 1 dB compression point at code 7, 1 GHz | at least -10 dBm | -3.012 dBm | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_signal_reference`: highest collector-emitter voltage of any HBT at the compression point, codes 7 and 0 | at most 1.45 V | 1.322 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `offset_reference`: differential DC output offset, no mismatch | -15 to 15 mV | -1.667e-08 mV | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `power_reference`: supply power, no signal | at most 80 mW | 74.37 mW | typical_1m1 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_reference_static`: highest collector-emitter voltage of any HBT, no signal | at most 1.5 V | 1.112 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `gain_reference`: transducer gain at code 0, 1 GHz, at both ends of the reference's range | at least 16.6 dB | 21.64 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `step_error_reference`: largest error of any code's gain against its nominal 3 dB step, no mismatch | at most 0.3 dB | 0.1417 dB | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `imbalance_reference`: gain of the positive half less that of the negative half at code 0, no mismatch | -0.5 to 0.5 dB | 0.02555 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `noise_figure_reference`: noise figure at code 0, 1 GHz | at most 5.9 dB | 5.506 dB | slow_hot_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `p1db_reference`: input 1 dB compression point at code 7, 1 GHz | at least -10 dBm | -6.875 dBm | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_signal_reference`: highest collector-emitter voltage of any HBT at the compression point, codes 7 and 0 | at most 1.45 V | 1.266 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `offset_reference`: differential DC output offset, no mismatch | -15 to 15 mV | 6e-08 mV | slow_cold_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `power_reference`: supply power, no signal | at most 80 mW | 74.37 mW | typical_1m1 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_reference_static`: highest collector-emitter voltage of any HBT, no signal | at most 1.5 V | 1.112 V | fast_cold_0m9 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
 
 ## Overdrive
 
@@ -172,11 +216,11 @@ The highest Vce of any HBT under a -10 dBm burst a half that starts on a zero cr
 
 | Corner | code 0, 250 MHz (V) | code 0, 1000 MHz (V) | code 7, 250 MHz (V) | code 7, 1000 MHz (V) |
 |---|---|---|---|---|
-| typical | 1.233 | 1.145 | 0.914 | 0.913 |
-| slow_cold | 1.066 | 1.014 | 0.892 | 0.892 |
-| slow_hot | 1.053 | 0.967 | 0.805 | 0.805 |
-| fast_cold | 1.432 | 1.417 | 1.129 | 1.113 |
-| fast_hot | 1.392 | 1.297 | 1.029 | 1.025 |
+| typical | 1.166 | 1.130 | 0.931 | 0.944 |
+| slow_cold | 1.022 | 0.997 | 0.892 | 0.892 |
+| slow_hot | 0.997 | 0.913 | 0.805 | 0.805 |
+| fast_cold | 1.415 | 1.402 | 1.122 | 1.137 |
+| fast_hot | 1.322 | 1.254 | 1.038 | 1.056 |
 
 ## Gain settling
 
@@ -184,11 +228,11 @@ From the `function` bench. The whole IP first powers up at code 7 with no signal
 
 | Corner | Bias settled after the ramp (ns) | Gain at code 7 (dB) | Gain at code 0 (dB) | Settling to 0.1 dB (ns) |
 |---|---|---|---|---|
-| typical | 984 | -0.32 | 20.56 | 216 |
-| slow_cold | 1236 | 0.81 | 21.71 | 204 |
-| slow_hot | 1033 | -2.25 | 18.63 | 244 |
-| fast_cold | 893 | 1.10 | 21.98 | 188 |
-| fast_hot | 757 | -1.32 | 19.55 | 220 |
+| typical | 888 | 2.99 | 23.90 | 212 |
+| slow_cold | 1667 | 4.28 | 25.25 | 200 |
+| slow_hot | 735 | 0.79 | 21.83 | 236 |
+| fast_cold | 982 | 4.79 | 25.64 | 188 |
+| fast_hot | 950 | 2.00 | 22.88 | 216 |
 
 ## Headroom
 
@@ -196,25 +240,25 @@ The largest input, as the available power of one half's source, at which every H
 
 | Corner | code 0, highest Vce in the sweep (V) | code 0, largest input (dBm) | code 7, highest Vce in the sweep (V) | code 7, largest input (dBm) |
 |---|---|---|---|---|
-| typical | 1.117 | above -18.0 | 1.109 | above 4.0 |
-| slow_cold | 0.959 | above -18.0 | 0.956 | above 4.0 |
-| slow_hot | 0.941 | above -18.0 | 0.933 | above 4.0 |
-| fast_cold | 1.315 | above -18.0 | 1.324 | above 4.0 |
-| fast_hot | 1.258 | above -18.0 | 1.256 | above 4.0 |
+| typical | 1.054 | above -22.0 | 1.053 | above -0.0 |
+| slow_cold | 0.903 | above -22.0 | 0.899 | above -0.0 |
+| slow_hot | 0.882 | above -22.0 | 0.881 | above -0.0 |
+| fast_cold | 1.247 | above -22.0 | 1.246 | above -0.0 |
+| fast_hot | 1.183 | above -22.0 | 1.190 | above -0.0 |
 
 ## Wire resistance
 
-The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: `make rc-check` on 217419f (2026-12-20, started 21:36 UTC).
+The rows above extract capacitance only. `make rc-check` extracts both drawn cells with their wire resistance as well (`parasitics = "rc"`) and runs the `noise` bench at slow_hot and the `ac` bench with its mismatch samples at fast_cold and slow_hot. Each figure stands beside the signed figure of the same corner. Run: `make rc-check` on c4b678e, after its clean-clone run (2026-12-21, started 13:09 UTC).
 
 | Row | Where | Limit | Signed | With wire resistance | Margin with wire resistance |
 |---|---|---|---|---|---|
-| `gain` | fast_cold | at least 16.6 dB | 22.03 dB | 22.17 dB | 5.574 dB |
-| `gain` | slow_hot | at least 16.6 dB | 18.82 dB | 18.91 dB | 2.306 dB |
-| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | 0.2199 dB | 0.1723 dB | 0.1277 dB |
-| `step_error` | slow_hot, 3sigma of 30 samples | at most 0.3 dB | 0.1868 dB | 0.1011 dB | 0.1989 dB |
-| `noise_figure` | slow_hot | at most 5.9 dB | 5.474 dB | 5.616 dB | 0.2838 dB |
-| `imbalance` | fast_cold, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1408 dB | 0.3592 dB |
-| `imbalance` | slow_hot, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.1402 dB | 0.3598 dB |
+| `gain` | fast_cold | at least 16.6 dB | 25.71 dB | 25.83 dB | 9.233 dB |
+| `gain` | slow_hot | at least 16.6 dB | 21.97 dB | 22.07 dB | 5.467 dB |
+| `step_error` | fast_cold, 3sigma of 30 samples | at most 0.3 dB | 0.2047 dB | 0.158 dB | 0.142 dB |
+| `step_error` | slow_hot, 3sigma of 30 samples | at most 0.3 dB | 0.1745 dB | 0.2953 dB | 0.004716 dB |
+| `noise_figure` | slow_hot | at most 5.9 dB | 5.454 dB | 5.602 dB | 0.2976 dB |
+| `imbalance` | fast_cold, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.08953 dB | 0.4105 dB |
+| `imbalance` | slow_hot, 3sigma of 30 samples | -0.5 to 0.5 dB | not run there | 0.09122 dB | 0.4088 dB |
 
 ## Crossed corners
 
@@ -222,13 +266,19 @@ The rows above extract capacitance only. `make rc-check` extracts both drawn cel
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 18.39 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1234 dB | slow_passives_fast_hot_2v3 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.376 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -3.038 dBm | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 0.9849 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.27 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
-| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.537 | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `gain`: transducer gain at code 0, 1 GHz, 50-ohm source and load on each half | at least 16.6 dB | 21.55 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `step_error`: largest error of any code's gain relative to code 0 against its nominal 3 dB step, 1 GHz, no mismatch | at most 0.3 dB | 0.1381 dB | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `noise_figure`: noise figure at code 0, 1 GHz, from .noise, source resistors at 290 K | at most 5.9 dB | 5.364 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `p1db`: input 1 dB compression point at code 7, 1 GHz, available power of one half's 50-ohm source | at least -10 dBm | -7.05 dBm | slow_passives_fast_cold_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce`: highest collector-emitter voltage of any HBT in the IP, no signal, from a settled transient | at most 1.45 V | 0.9849 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `vce_signal`: highest collector-emitter voltage of any HBT with the input driven to its 1 dB compression point, codes 7 and 0 | at most 1.45 V | 1.214 V | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `stability`: smallest Edwards-Sinsky mu from 10 MHz to 30 GHz, differential and common mode, codes 0 and 7 | at least 1 | 1.377 | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_gain`: lowest transducer gain at code 0 over 163 MHz, 250 MHz, 1 GHz and 2 GHz | at least 16.6 dB | 16.87 dB | fast_passives_slow_hot_2v7 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_step_error`: largest step error over 163 MHz, 250 MHz, 1 GHz and 2 GHz, no mismatch | at most 0.3 dB | 0.8563 dB | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_noise_figure`: highest noise figure at code 0 over 163 MHz, 250 MHz, 1 GHz and 2 GHz | at most 5.9 dB | 7.264 dB | mos_sf_hot_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_edges_low`: lower 3-dB edge of the differential gain against its value at 1 GHz, the higher of codes 0 and 7 | at most 100 MHz | 294.9 MHz | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `band_edges_high`: upper 3-dB edge of the differential gain against its value at 1 GHz, the lower of codes 0 and 7 | at least 2200 MHz | 2261 MHz | mos_sf_hot_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
+| `input_match`: worst differential input reflection over the eight codes at 163 MHz, 250 MHz, 1 GHz and 2 GHz | at most -10 dB | -3.57 dB | fast_cold_2v3 | core extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
 
 ## Drawn cells
 
@@ -236,15 +286,38 @@ Each drawn cell passes DRC with no errors and matches its schematic in LVS, and 
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.1523 dB | slow_cold | extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `attenuator_step_error`: largest error of any code's loss relative to code 0 against its nominal 3 dB step, 1 GHz, extracted attenuator from 50 ohm a half into the input stage | at most 0.3 dB | 0.2034 dB | slow_cold | extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 16.88 dB | slow_hot | extracted | the clean-clone `.ci/run` of 217419f (2026-12-20, started 20:52 UTC) |
+| `input_stage_gain`: transducer gain of the extracted input stage at 1 GHz, differential, from 50 ohm a half into the output stage, biased by the mirror | at least 16 dB | 17.26 dB | fast_hot | extracted | the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC) |
 
 ![vga_attenuator](img/vga_attenuator.png)
 
 ![vga_input_stage](img/vga_input_stage.png)
+
+## Against other IF amplifiers
+
+Against the fixed amplifier that it replaces, the IP keeps at least its gain and noise figure, adds 21 dB of gain range and takes larger inputs at code 7, but it draws more power and at code 0 compresses at about the same input. Against the commercial DVGAs it draws far less current, but its steps are coarser, its noise figure and input match are worse than those of the HMC681LP5E, and its output compresses far lower. Its gain also settles more slowly after a code change than the HMC681LP5E and F1240 quote, although the HMC681LP5E's time runs only to 90% of the RF output, not to within 0.1 dB.
+
+|  | This IP, worst corner | Fixed amplifier | LMH6401 | ADL5240 | HMC681LP5E | F1240 |
+|---|---|---|---|---|---|---|
+| Band | 308 MHz to 2.06 GHz (3 dB, codes 0 and 7) | not given for this amplifier | DC to 4.5 GHz (3 dB) | 100 to 4000 MHz | DC to 1 GHz, specified from 50 MHz | 10 to 500 MHz |
+| Gain, maximum | 22.0 dB at 1 GHz, 17.7 dB in band | 16.6 dB, estimated from measurement | 26 dB | 19.7 dB at 2.14 GHz, amplifier alone | 40 dB | 20 dB |
+| Steps | 3 dB, 21 dB range | none, fixed gain | 1 dB, -6 to 26 dB | 0.5 dB, 31.5 dB range | 0.5 dB, 31.5 dB range | 0.5 dB, 31.5 dB range |
+| Step accuracy | within 0.92 dB in band, no mismatch | not applicable | not found | within 0.25 dB | within 0.15 dB + 3% of the setting | not found |
+| Noise figure | 5.5 dB at 1 GHz, 7.6 dB in band, code 0 | 5.9 dB, simulated | 8 dB at 1 GHz, maximum gain | 2.9 dB at 2.14 GHz, amplifier alone | 2.8 dB, maximum gain | 4.0 dB |
+| 1 dB compression | input -27.8 dBm at code 0, -6.6 dBm at code 7, a half | input -21.47 dBm, simulated | not found (output IP3 33 dBm at 1 GHz) | 19.5 dBm at 2.14 GHz, amplifier alone, side not stated | output 19 dBm | not found (output IP3 47 dBm) |
+| Input return loss | 3.4 dB in band, worst code | not given | not found | not found | 30 dB | not found |
+| Gain settling or switching | 236 ns to 0.1 dB, 528 ns from power-down | not applicable | not found | not found | 120 ns on and off, 60 ns rise and fall | below 15 ns |
+| Power or supply current | 71 mW (28 mA at 2.5 V), typical | 44.8 mW (17.9 mA at 2.5 V), measured in the receiver | 345 mW (69 mA at 5.0 V) | 93 mA from 4.75 to 5.25 V | 176 mA at 5 V | 80 mA a channel, supply voltage not found |
+
+- The IP's figures in band are the worst of 163 MHz, 250 MHz, 1 GHz and 2 GHz. Its column takes each figure at the worst of the five corners, except power at typical. The other columns are typical figures as their sources print them.
+- Fixed amplifier: *245 GHz Subharmonic Receivers for Gas Spectroscopy in SiGe BiCMOS Technology* (Y. Mao, dissertation, Paderborn University), Section 5.3 and Table 5.1, the IF amplifier of the 2nd passive subharmonic receiver. Its gain is estimated there from the chain's measured gain, and the text of Section 5.3 gets 17.5 dB by another subtraction. The IF band of 0.1 to 2.2 GHz in Section 5.1 belongs to the 4th transconductance receiver, whose IF amplifier is another design behind a 1 pF DC block, so it is not used here.
+- LMH6401: *LMH6401 DC to 4.5 GHz, Fully-Differential, Digital Variable-Gain Amplifier* (Texas Instruments, SBOS730A), Features. The input is 100 ohm differential, and the noise figure is taken from a 100-ohm source.
+- ADL5240: *100 MHz to 4000 MHz RF/IF Digitally Controlled VGA* (Analog Devices ADL5240, Rev. 0, read in its Chinese edition), Features. Gain, noise figure and compression are those of the amplifier block without the attenuator.
+- HMC681LP5E: *0.5 dB LSB GaAs MMIC 6-Bit Digital Variable Gain Amplifier w/ Serial Control, DC - 1 GHz* (Hittite HMC681LP5/681LP5E, v03.1010), Electrical Specifications, 350 to 1000 MHz. The on and off times run from 50% of the control edge to 10% or 90% of the RF output.
+- F1240: *Dual Intermediate Frequency Digital Variable Gain Amplifier* (IDT F1240, IDTF1240NBGI, no revision shown), Features. Input and output are 200 ohm differential.
 
 ## Limits of this datasheet
 

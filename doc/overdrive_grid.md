@@ -12,4 +12,4 @@ The run below started 16:31 UTC on 2026-12-20 on the design of 211f010, before t
 | fast_cold | 1.451 | code 0, 163 MHz | 166 | code 0, 163 MHz |
 | fast_hot | 1.418 | code 0, 163 MHz | 110 | code 0, 163 MHz |
 
-Every HBT stays under the specification's 1.5 V at every code, frequency and corner. The band's low end is the worst case, because its longer half-period lets a cut-off collector reach its rail, and code 0 because it drives the stages hardest. The 163 MHz margin at fast_cold is 49 mV, less than the 50 mV that the project's other Vce rows keep, and 163 MHz is outside the CI row, which takes 250 MHz and 1 GHz as the plan sets.
+The grid has no mismatch samples. Without mismatch, every HBT stays under the specification's 1.5 V at every code, frequency and corner. With the kit's mismatch at fast_cold a -10 dBm burst at code 0 takes an input-stage HBT past 1.5 V in some samples (see the note "Headroom under overdrive"). The band's low end is the worst case, because its longer half-period lets a cut-off collector reach its rail, and code 0 because it drives the stages hardest. The 163 MHz margin at fast_cold is 49 mV, less than the 50 mV that the project's other Vce rows keep, and 163 MHz is outside the CI row, which takes 250 MHz and 1 GHz as the plan sets.

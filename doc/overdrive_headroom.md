@@ -13,15 +13,15 @@ The junctions forward-bias by 0.23 V at most, at slow_cold in the output stage, 
 
 ## Figures
 
-The `overdrive` bench drives a -10 dBm burst a half, from a zero crossing at 5 ns, for 10 ns at codes 0 and 7, 250 MHz and 1 GHz, at steps of a twentieth of the period. In a first `make check` of this design with 30 ns bursts (started 16:12 UTC), every peak came within 6.1 ns of the onset, so 10 ns holds it. The row `vce_overdrive` holds the specification's 1.5 V. From the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
+The `overdrive` bench drives a -10 dBm burst a half, from a zero crossing at 5 ns, for 10 ns at codes 0 and 7, 250 MHz and 1 GHz, at steps of a twentieth of the period. In a first `make check` of this design with 30 ns bursts (started 16:12 UTC), every peak came within 6.1 ns of the onset, so 10 ns holds it. The row `vce_overdrive` holds the specification's 1.5 V at the corners without mismatch, because the bench has no mismatch samples. With the kit's mismatch at fast_cold a -10 dBm burst at code 0 takes an input-stage HBT past 1.5 V in some samples. The input stage's rail is the supply less the stage current through 125 ohm and the header, and that current is mirrored from a reference leg of two HBTs (`xqref1a` and `xqref1b`), so their mismatch moves the rail. From the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC), the run of the datasheet:
 
 | Corner | code 0, 250 MHz (V) | code 0, 1 GHz (V) | code 7, 250 MHz (V) | code 7, 1 GHz (V) |
 |---|---|---|---|---|
-| typical | 1.233 | 1.145 | 0.914 | 0.913 |
-| slow_cold | 1.066 | 1.014 | 0.892 | 0.892 |
-| slow_hot | 1.053 | 0.967 | 0.805 | 0.805 |
-| fast_cold | 1.432 | 1.417 | 1.129 | 1.113 |
-| fast_hot | 1.392 | 1.297 | 1.029 | 1.025 |
+| typical | 1.166 | 1.130 | 0.931 | 0.944 |
+| slow_cold | 1.022 | 0.997 | 0.892 | 0.892 |
+| slow_hot | 0.997 | 0.913 | 0.805 | 0.805 |
+| fast_cold | 1.415 | 1.402 | 1.122 | 1.137 |
+| fast_hot | 1.322 | 1.254 | 1.038 | 1.056 |
 
 `make overdrive-grid` runs every code at 163 MHz, 250 MHz, 1 GHz and 2 GHz at the five corners, with a -40 dBm tone on top, and prints the highest Vce and the time after the burst until the gain is back within 0.1 dB. Its figures are in the note "Overdrive grid".
 

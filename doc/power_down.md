@@ -15,21 +15,28 @@ Waking, the bias comes up first. `bias_off` falls as soon as `enable` is high an
 
 Going down, `awake` falls first. The output stage's header gate is pulled up through 5 kohm, so the header opens and the 86 ohm hold pulls the rail down within about 10 ns. The input stage's header opens more slowly, because its inverter's pull-up is a 0.5 um PMOS. The bias lines fall about 80 ns later (200 kohm into 0.6 pF), once both rails are down. The 5 kohm draws 0.5 mA while the IP is awake.
 
+Nothing resets the delays, so each capacitor keeps the charge that the last event left on it, and `enable` must stay in each state for at least 2 us, the time for which the `modes` bench holds power-down. Shorter pulses are not safe, and both of the following take an input-stage HBT past the specification's 1.5 V at fast_cold and code 0 with the inputs terminated:
+
+- A low pulse of 200 ns on an awake IP. The wake delay is still charged when `enable` returns, so `awake` rises almost as soon as `bias_off` falls, and the input stage's header closes on bases that are still at vss. The collectors then follow the rail to the supply.
+- A high pulse of 110 ns on a sleeping IP. The sleep delay is nearly empty when `enable` falls, so the bias lines fall while the input stage's header is still closed.
+
+A dropout of the reference while awake runs the same sequence as a low pulse (see the note "Reference detector"). No bench of the project makes a short pulse or a dropout.
+
 Each header is part of its rail resistance, 17 ohm for the input stage (40 fingers of 10 um) and 5.6 ohm for the output stage (1.2 mm). The rppd rail resistors were shortened by the same amount at typical. The headers' spread over the corners is inside the rows, because every Vce row simulates them.
 
 ## Figures
 
-From the `modes` and `wake` benches of the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC):
+From the `modes` and `wake` benches of the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC), the run of the datasheet:
 
 | Corner | Supply current in power-down (uA) | Highest Vce through power-down (V) | Wake-up (ns) | Input reflection asleep (dB) |
 |---|---|---|---|---|
-| typical | 3.7 | 0.959 | 448 | -2.0 |
-| slow_cold | 2.2 | 0.892 | 384 | -1.9 |
-| slow_hot | 3.0 | 0.805 | 512 | -2.1 |
-| fast_cold | 4.7 | 1.226 | 400 | -2.0 |
-| fast_hot | 6.3 | 1.248 | 480 | -2.1 |
+| typical | 3.7 | 0.875 | 480 | -2.0 |
+| slow_cold | 2.2 | 0.891 | 480 | -1.9 |
+| slow_hot | 3.0 | 0.802 | 528 | -2.1 |
+| fast_cold | 4.7 | 1.112 | 400 | -2.0 |
+| fast_hot | 6.2 | 0.984 | 432 | -2.2 |
 
-The `modes` bench is one transient of 18 us with no signal, the reference and `enable` from their own sources so that the supply current is the IP's own. The reference is absent until 3 us, ramps to 1.1 mA by 7 us, steps to 0.9 mA, and after power-down from 10 to 12 us ramps out from 13 to 17 us. The `wake` bench starts asleep from the operating point, reads the input reflection there, and raises `enable` at 50 ns with a -40 dBm tone at 250 MHz. The wake-up runs until the gain, over four periods at a time, stays within 0.1 dB of its value over the last 100 ns. The tone is at 250 MHz, one of the receiver's own IFs, because a 1 GHz tone needs four times the steps. The bias settles the same way at both.
+The `modes` bench is one transient of 18 us with no signal, the reference and `enable` from their own sources so that the supply current is the IP's own. The reference is absent until 3 us, ramps to 1.1 mA by 7 us, steps to 0.9 mA, and after power-down from 10 to 12 us ramps out from 13 to 17 us. The `wake` bench starts asleep from the operating point, reads the input reflection there, and raises `enable` at 50 ns with a -40 dBm tone at 250 MHz. The wake-up runs until the gain, over four periods at a time, stays within 0.1 dB of its value over the last 100 ns. The run ends 900 ns after `enable`, while an overshoot after the boost's release is still decaying, so the wake-up figures are read against the gain at the end of the run and fall short of the time to the settled gain. The tone is at 250 MHz, one of the receiver's own IFs, because a 1 GHz tone needs four times the steps. The bias settles the same way at both.
 
 ## Failure: power-down entry through the interstage blocks
 

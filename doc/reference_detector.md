@@ -13,17 +13,21 @@ The reference enters through a 200 ohm rppd sense resistor into `vb2`, the mirro
 
 ## Figures
 
-From the `modes` bench of the clean-clone `.ci/run` of 5217efe (2026-12-20, started 17:58 UTC), the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
+From the `modes` bench of the clean-clone `.ci/run` of c4b678e (2026-12-21, started 12:45 UTC), the run of the datasheet, the reference at which the bias comes up on the rising ramp and at which the headers open on the falling one:
 
 | Corner | Wakes at (mA) | Sleeps at (mA) | Highest Vce with the reference absent, ramped and falling (V) |
 |---|---|---|---|
-| typical | 0.666 | 0.449 | 1.249 |
-| slow_cold | 0.578 | 0.347 | 1.226 |
-| slow_hot | 0.571 | 0.357 | 1.231 |
-| fast_cold | 0.780 | 0.558 | 1.296 |
-| fast_hot | 0.772 | 0.569 | 1.293 |
+| typical | 0.666 | 0.449 | 1.213 |
+| slow_cold | 0.578 | 0.347 | 1.201 |
+| slow_hot | 0.571 | 0.357 | 1.187 |
+| fast_cold | 0.780 | 0.558 | 1.283 |
+| fast_hot | 0.772 | 0.569 | 1.213 |
 
 Every row holds at 0.9 and 1.1 mA at every corner (`signoff/vga_reference.toml`, the locked corners with the reference as a parameter and no mismatch samples). Between the thresholds and 0.9 mA the IP is awake on a low reference, and the `vce_reference` row covers that range on the falling ramp.
+
+The range holds only without mismatch. At 0.9 mA the pair's inputs lie only a few times its mismatch offset away from the nominal trip point, so with the kit's mismatch a part at the fast corners, where the threshold is highest, can stay in power-down near 0.9 mA and give no gain. The `modes` bench has no mismatch samples.
+
+The detector keeps the IP safe with the reference absent, late or ramped out over 4 us, the cases of the `modes` bench. A dropout of 200 ns while awake is not safe and takes an input-stage HBT past 1.5 V at fast_cold. The detector puts the IP to sleep within the dropout, and when the reference returns the sequencer's delays, which keep their charge, close the input stage's header on bases that are still at vss (see the note "Power-down and wake-up").
 
 ## Failure: a pass switch without gate drive
 
