@@ -1146,13 +1146,16 @@ def draw_header(shared, strap, rail_stack, corner, right_edge):
         shared.stack(grid_box(centre - 0.15, row - 1.3, centre + 0.15, row - 0.8), "M1", "M2")
         return strips, active, centre
 
+    # a ptap at each end of the hold, whose 20 um gate is as long as the latch-up distance
     hold, hold_active, hold_gate = transistor("nmosHV", left, "hold")
+    hold_tap, hold_tap_active, _, _ = place("ptap1", hold_active.left - 1.9, {"w": "1u", "l": "2u"})
     ptap, ptap_active, _, _ = place("ptap1", hold_active.right + 0.9, {"w": "1u", "l": "2u"})
     wake_n, wake_n_active, wake_gate = transistor("nmosHV", ptap_active.right + 1.5, "wake_n")
     wake_p, wake_p_active, _ = transistor("pmosHV", wake_n_active.right + 2.87, "wake_p")
     ntap, ntap_active, _, _ = place("ntap1", wake_p_active.right + 1.37, {"w": "1u", "l": "2u"})
     strip(hold[0], hold_active, vss_y)
     strip(hold[1], hold_active, rail_y)
+    strip(hold_tap[0], hold_tap_active, vss_y)
     strip(ptap[0], ptap_active, vss_y)
     strip(wake_n[0], wake_n_active, vss_y)
     strip(wake_n[1], wake_n_active, asleep_y)
